@@ -1,0 +1,49 @@
+* whole-readout harness: supply, controller through d_cosim, bridges and the analog top
+* the including deck adds the ETF between heat_b, etfp and etfn, and sets en_at, test and code
+.param en_at=0.5u test=0 code=18 long=0
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply vdda 0.5
+vground vssa 0 0
+
+* controller
+.model clock d_osc(cntl_array=[0 1] freq_array=[6.12e6 6.12e6])
+vclockcontrol clockcontrol 0 0.5
+aclock clockcontrol clk clock
+.model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+.model todigital adc_bridge(in_low={vddd/2} in_high={vddd/2})
+.model controller d_cosim(simulation="$ROOT/build/rotep_cosim.so")
+
+vrst_n rst_n_a 0 pwl(0 0 0.2u 0 0.201u {vddd})
+ven en_a 0 pwl(0 0 {en_at} 0 {en_at+1n} {vddd})
+vtest test_a 0 {vddd*test}
+vlong len_a 0 {vddd*long}
+vcode6 code6_a 0 {vddd*(floor(code/64)-2*floor(code/128))}
+vcode5 code5_a 0 {vddd*(floor(code/32)-2*floor(code/64))}
+vcode4 code4_a 0 {vddd*(floor(code/16)-2*floor(code/32))}
+vcode3 code3_a 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vcode2 code2_a 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vcode1 code1_a 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vcode0 code0_a 0 {vddd*(code-2*floor(code/2))}
+ainputs [rst_n_a en_a test_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a len_a cmp_a]
++ [rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp] todigital
+
+actrl [clk rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
++ [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done] controller
+
+aoutputs [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done]
++ [pd_b heat_b chp_b ch2p_b intrst_b cmpclk_b tsel_b tsq_b d15_b d14_b d13_b d12_b d11_b d10_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b done_b] toanalog
+
+* controller outputs reach the IP through 100 ohm of output resistance
+rpd pd_b pd_a 100
+rchp chp_b chp_a 100
+rch2p ch2p_b ch2p_a 100
+rintrst intrst_b intrst_a 100
+rcmpclk cmpclk_b cmpclk_a 100
+rtsel tsel_b tsel_a 100
+rtsq tsq_b tsq_a 100
+* input of the controller's pad (estimate)
+cdigital cmp_a 0 5f
+
+xdut vdda vssa etfp etfn pd_a chp_a ch2p_a intrst_a cmpclk_a tsel_a tsq_a cmp_a rotep_analog

@@ -1,0 +1,69 @@
+"""Command benches conv and testmode: one 128-period conversion of the whole readout at the signoff corner."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import etf, johnson, readout
+from .run import ROOT, RunError, need, ngspice, signoff_env, values
+
+NOISE_SEED = 20261219
+THERMOPILE_OHMS = 15e3
+
+
+def noise_estimate(env, folder):
+    """The readout's input noise from the noise bench's .noise run at this corner (an estimate)."""
+    body = [line for line in (ROOT / "benches" / "noise.sp").read_text().splitlines()[1:]
+            if not line.lower().startswith(".include")]
+    deck = "\n".join([f"* noise estimate at {env['corner']}", f".include {env['header']}", f".include {env['netlist']}", *body])
+    return need(values(ngspice(deck, folder, "noise")), ["input_noise_nv"], "noise estimate")[0] * 1e-9
+
+
+def noise_files(env, folder, readout_density, seed):
+    """Seeded sequences at one sample a tick: the thermopile's Johnson noise and the readout's own input noise."""
+    bandwidth, stop = readout.CLOCK / 2, readout.stop_time()
+    thermopile = johnson.write_pwl(Path(folder) / "thermopile_noise.pwl", johnson.density(THERMOPILE_OHMS, env["temp"]), bandwidth, stop, seed)
+    own = johnson.write_pwl(Path(folder) / "readout_noise.pwl", readout_density, bandwidth, stop, seed + 1)
+    return [f'.model readoutnoise filesource(file="{own.name}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)',
+            "areadoutnoise %vd([etfp etf_out]) readoutnoise"], f'noisy=1 noisefile="{thermopile.name}"'
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--test", action="store_true", help="test mode at the code that signoff sets")
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    env = signoff_env()
+    folder = Path(env["dir"])
+    if args.test:
+        code = int(float(os.environ.get("SIGNOFF_CODE", "nan")))
+        found = readout.simulate(env, folder, "testmode", test=True, code=code)
+        measured, mu = readout.phase(found, env["vdd"], test=True)
+        print(f"phase_deg = {measured:.4f}")
+        print(f"phase_error_deg = {measured - 5 * code:.4f}")
+    else:
+        readout_noise = noise_estimate(env, folder)
+        noise, etf_options = noise_files(env, folder, readout_noise, NOISE_SEED + 2 * int(env.get("seed") or 0))
+        found = readout.simulate(env, folder, "conv", noise=noise, etf_options=etf_options)
+        measured, mu = readout.phase(found, env["vdd"])
+        print(f"input_noise_estimate_nv = {readout_noise * 1e9:.3f}")
+        print(f"phase_deg = {measured:.4f}")
+        print(f"phase_error_deg = {measured - etf.phase_deg(env['temp']):.4f}")
+    print(f"density_45 = {mu:.5f}")
+    print(f"integrator_peak_v = {max(found.get('outp_peak', float('nan')), found.get('outn_peak', float('nan'))):.4f}")
+    print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
+
+
+def children_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

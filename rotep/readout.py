@@ -1,0 +1,64 @@
+"""The whole readout in ngspice: the analog top, the bench ETF and the controller through d_cosim."""
+
+from . import decode
+from .run import ROOT, RunError, need, ngspice, values
+
+CLOCK = 6.12e6
+TICKS = 72
+PERIOD = TICKS / CLOCK
+RESET_PERIODS = 9
+SHORT_WINDOWS = 128
+ENABLE_AT = 0.5e-6
+COSIM = ROOT / "build" / "rotep_cosim.so"
+
+DOUT = [f"d{bit}" for bit in range(15, -1, -1)]
+
+
+def stop_time(windows=SHORT_WINDOWS):
+    return ENABLE_AT + (RESET_PERIODS + windows + 1.5) * PERIOD
+
+
+def deck(env, folder, test=False, code=18, noise=None, etf_options="", windows=SHORT_WINDOWS):
+    """A transient deck of one conversion; DOUT is read at the end, after exactly one DONE."""
+    if not COSIM.is_file():
+        raise RunError(f"{COSIM} is missing: run 'make cosim' first")
+    if not 0 <= code <= 71:
+        raise RunError(f"test code {code} lies outside 0 to 71")
+    harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
+    stop, start = stop_time(windows), ENABLE_AT + RESET_PERIODS * PERIOD
+    lines = [f"* rotep conversion at {env['corner']}, {'test code ' + str(code) if test else 'ETF'}",
+             f".include {env['header']}", f".include {env['netlist']}",
+             f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice", "",
+             harness, f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
+             "* ETF with its thermopile noise, then the readout's own noise referred to the input",
+             *(noise or ["vreadoutnoise etf_out etfp 0"]),
+             f"xetf heat_b etf_out etfn rotep_etf {etf_options}".rstrip(), "",
+             f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
+             ".meas tran done_time when v(done_b)={vddd/2} rise=1",
+             ".meas tran done_again when v(done_b)={vddd/2} rise=2",
+             *(f".meas tran {name} find v({name}_b) at={stop * 1e6 - 0.1:.3f}u" for name in DOUT),
+             f".meas tran outp_peak max v(xdut.outp) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
+             f".meas tran outn_peak max v(xdut.outn) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def count(found, vddd, windows=SHORT_WINDOWS):
+    """DOUT after the run, checked against one DONE and the window count."""
+    need(found, ["done_time"], "conversion")
+    if "done_again" in found:
+        raise RunError("DONE rose twice in one conversion run")
+    expected = ENABLE_AT + (RESET_PERIODS + windows) * PERIOD
+    if abs(found["done_time"] - expected) > 2 * PERIOD:
+        raise RunError(f"DONE came at {found['done_time'] * 1e6:.2f} us, not near {expected * 1e6:.2f} us")
+    bits = need(found, [f"d{bit}" for bit in range(15, -1, -1)], "DOUT")
+    return decode.word([decode.level(volts, vddd) for volts in bits])
+
+
+def phase(found, vddd, test=False, windows=SHORT_WINDOWS):
+    mu = decode.density(count(found, vddd, windows), windows)
+    return (decode.square_phase_deg if test else decode.sine_phase_deg)(mu), mu
+
+
+def simulate(env, folder, name, **options):
+    return values(ngspice(deck(env, folder, **options), folder, name))
