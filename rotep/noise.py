@@ -1,0 +1,180 @@
+"""Input-referred noise of the ROTEP front end from two ngspice .noise runs.
+
+Chopped devices count at f_drive and unchopped ones at f_drive/32768. Each
+device's output noise is divided by the input-to-output gain at the same
+frequency, and the figure is the root sum of squares of both groups. The
+source resistor stays out of the figure and is listed on its own.
+"""
+
+import fnmatch
+import math
+import os
+import sys
+
+F_DRIVE = 85e3
+F_LOW = F_DRIVE / 32768
+
+CHOPPED = (
+    "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt",
+    "xcore.xms?", "xcore.xrs?", "xcore.xws?",
+    "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",
+    "xcore.xbn?", "xcore.xbp?", "xcore.xln?", "xcore.xlp?",
+    "xcore.xwb?", "xcore.xwl*", "xcore.xwq?",
+)
+SOURCE = ("rs",)
+
+
+class NoiseError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Return {name: value} of the first point of an ASCII ngspice raw file."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from None
+
+    names = []
+    values = []
+    section = None
+    for line in lines:
+        if line.startswith("Variables:"):
+            section = "variables"
+            continue
+        if line.startswith("Values:"):
+            section = "values"
+            continue
+        if line.startswith("Binary:"):
+            raise NoiseError(f"{path} is binary; write it with filetype=ascii")
+        fields = line.split()
+        if section == "variables" and len(fields) >= 2:
+            names.append(fields[1])
+        elif section == "values" and fields:
+            try:
+                values.append(float(fields[-1]))
+            except ValueError:
+                raise NoiseError(f"{path}: bad value line {line!r}") from None
+            if len(values) == len(names):
+                break
+
+    if not names or len(values) != len(names):
+        raise NoiseError(f"{path}: found {len(names)} variables and {len(values)} values")
+    return dict(zip(names, values))
+
+
+def device_of(element):
+    """Map a flattened ngspice element name to the instance drawn in the netlist."""
+    parts = element.split(".")
+    if len(parts) == 1:
+        return element
+    return ".".join(parts[1:-1])
+
+
+def device_noise(vectors):
+    """Sum every element's total output noise (V/rtHz) into its device."""
+    for key in ("onoise_spectrum", "inoise_spectrum"):
+        if key not in vectors:
+            raise NoiseError(f"missing {key}")
+
+    sources = [name for name in vectors
+               if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    source_set = set(sources)
+    totals = {}
+    for name in sources:
+        parent_dot, _, _ = name.rpartition(".")
+        parent_bar, _, _ = name.rpartition("_")
+        if parent_dot in source_set or parent_bar in source_set:
+            continue
+        device = device_of(name[len("onoise") + 1:])
+        totals[device] = totals.get(device, 0.0) + vectors[name] ** 2
+
+    if not totals:
+        raise NoiseError("no per-device noise; run .noise with a points-per-summary of 1")
+    check = math.sqrt(sum(totals.values()))
+    total = vectors["onoise_spectrum"]
+    if total <= 0 or abs(check / total - 1) > 0.01:
+        raise NoiseError(f"device sum {check:.4g} does not match onoise_spectrum {total:.4g}")
+    return {device: math.sqrt(power) for device, power in totals.items()}
+
+
+def classify(device):
+    if device in SOURCE:
+        return "source"
+    if any(fnmatch.fnmatchcase(device, pattern) for pattern in CHOPPED):
+        return "chopped"
+    return "unchopped"
+
+
+def gain(vectors):
+    for key in ("onoise_spectrum", "inoise_spectrum"):
+        if key not in vectors:
+            raise NoiseError(f"missing {key}")
+    inoise = vectors["inoise_spectrum"]
+    if inoise <= 0:
+        raise NoiseError("inoise_spectrum is not positive")
+    return vectors["onoise_spectrum"] / inoise
+
+
+def refer(high, low):
+    """Input-referred noise of every device at both frequencies, and the figure.
+
+    high and low are the raw vectors at f_drive and at f_drive/32768.
+    Returns (rows, figure) with rows as (device, class, nv_high, nv_low) and
+    the figure in nV/rtHz.
+    """
+    gain_high = gain(high)
+    gain_low = gain(low)
+    noise_high = device_noise(high)
+    noise_low = device_noise(low)
+    if set(noise_high) != set(noise_low):
+        raise NoiseError("the two runs list different devices")
+
+    rows = []
+    power = 0.0
+    for device in sorted(noise_high):
+        kind = classify(device)
+        nv_high = noise_high[device] / gain_high * 1e9
+        nv_low = noise_low[device] / gain_low * 1e9
+        rows.append((device, kind, nv_high, nv_low))
+        if kind == "chopped":
+            power += nv_high ** 2
+        elif kind == "unchopped":
+            power += nv_low ** 2
+    return rows, math.sqrt(power)
+
+
+def report(rows, figure, out=None):
+    out = out or sys.stdout
+    print(f"{'device':<16} {'class':<10} {'nV/rtHz at fdrive':>18} {'nV/rtHz at fdrive/32768':>24}", file=out)
+    for device, kind, nv_high, nv_low in sorted(rows, key=lambda row: -max(row[2], row[3])):
+        print(f"{device:<16} {kind:<10} {nv_high:>18.3f} {nv_low:>24.3f}", file=out)
+    for kind, column in (("chopped", 2), ("unchopped", 3)):
+        group = math.sqrt(sum(row[column] ** 2 for row in rows if row[1] == kind))
+        print(f"group {kind}: {group:.3f} nV/rtHz", file=out)
+    for row in rows:
+        if row[1] == "source":
+            print(f"source resistor {row[0]} (left out): {row[2]:.3f} nV/rtHz", file=out)
+    print(f"input_noise_nv = {figure:.4f}", file=out)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        high = read_raw(os.path.join(folder, "noise_fdrive.raw"))
+        low = read_raw(os.path.join(folder, "noise_flow.raw"))
+        rows, figure = refer(high, low)
+    except NoiseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    report(rows, figure)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
