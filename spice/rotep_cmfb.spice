@@ -2,10 +2,10 @@
 
 .subckt rotep_cmfb VDDA VSSA OUTP OUTN PDX PDB VBP VBN VCMFB
 
-* reference at 0.45 VDDA
+* reference at 0.47 VDDA
 xwd wd PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=664
-xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=543
+xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=640
+xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=567
 
 * followers, body tied to source in an isolated p-well, 1.5 uA each
 xfp VDDA OUTP sp sp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -32,10 +32,10 @@ xlb db db VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 
 * half-size replica of a core PMOS source, fixed part plus the amplifier's share
 xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=14 l=2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xwfx wfx PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwr wr PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrr wr rr VSSA sky130_fd_pr__res_high_po w=1 l=114.2
+xrr wr rr VSSA sky130_fd_pr__res_high_po w=1 l=75.7
 xmr VCMFB VCMFB rr VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpu VCMFB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

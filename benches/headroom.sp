@@ -1,0 +1,55 @@
+ROTEP front-end saturation margins with the integrator forced to +-0.25 V a side
+.include ../spice/rotep_bias.spice
+.include ../spice/rotep_core.spice
+.include ../spice/rotep_cmfb.spice
+.include ../spice/rotep_integrator.spice
+
+vdd vdda 0 {vdd}
+vpdx pdx 0 0
+vpdb pdb 0 {vdd}
+vc1 c1 0 {vdd}
+vc1b c1b 0 0
+vc2 c2 0 {vdd}
+vc2b c2b 0 0
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+rs vcmi inp 15k
+
+xbias vdda 0 pdx pdb vcmi vbp vbn vbns rotep_bias
+xcore vdda 0 inp vcmi outp outn c1 c1b c2 c2b pdx pdb vbp vbn vbns vcmfb rotep_core
+xcmfb vdda 0 outp outn pdx pdb vbp vbn vcmfb rotep_cmfb
+xint vdda 0 outp outn rst rstb rotep_integrator
+
+* differential swing forced across the integrator, common mode left to the CMFB
+vswing outp outn 0.5
+
+.control
+* every device that must stay saturated; switches, clamps and the start-up are left out
+set devices = ( m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2b.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcore.xmsa.msky130_fd_pr__nfet_01v8 m.xcore.xmsb.msky130_fd_pr__nfet_01v8 m.xcore.xmna.msky130_fd_pr__nfet_01v8 m.xcore.xmnb.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmqa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmqb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcore.xbna.msky130_fd_pr__nfet_01v8_lvt m.xcore.xlna.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbnb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xlnb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcore.xbpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xlpa.msky130_fd_pr__nfet_01v8 m.xcore.xbpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xlpb.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcmfb.xfp.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfn.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfr.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices m.xcmfb.xip.msky130_fd_pr__nfet_01v8 m.xcmfb.xin.msky130_fd_pr__nfet_01v8 m.xcmfb.xir.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcmfb.xte.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xea.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xeb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcmfb.xla.msky130_fd_pr__nfet_01v8 m.xcmfb.xlb.msky130_fd_pr__nfet_01v8 m.xcmfb.xmo.msky130_fd_pr__nfet_01v8 m.xcmfb.xfx.msky130_fd_pr__nfet_01v8 m.xcmfb.xmr.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmnk.msky130_fd_pr__nfet_01v8 m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmn1.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmns.msky130_fd_pr__nfet_01v8 m.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmnd.msky130_fd_pr__nfet_01v8 )
+
+set worst = 10000
+foreach swing 0.5 -0.5
+  alter vswing dc = $swing
+  op
+  print v(outp) v(outn)
+  foreach device $devices
+    let margin = (abs(@{$device}[vds]) - abs(@{$device}[vdsat])) / 1e-3
+    echo "swing $swing V: $device margin $&margin mV"
+    if margin < $worst
+      set worst = "$&margin"
+    end
+  end
+end
+echo "min_sat_margin_mv = $worst"
+.endc
+.end
