@@ -1,27 +1,29 @@
 * rotep_core: folded gm stage with CH1, CH2 and regulated-cascode boosters
 * branch a is the INP side, its NMOS and PMOS cascodes drive OUTN
-* stack at tt: fold node about 0.5 V (NMOS booster VGS), PMOS source node about VDDA - 0.5 V
+* stack at tt: sink 0.2 V over its resistor, fold node 0.46 V (NMOS booster VGS),
+* output common mode 0.85 V, PMOS source node 1.25 V (VDDA less the PMOS booster VSG),
+* 0.1 V over the PMOS source resistor
 
 .subckt rotep_core VDDA VSSA INP INN OUTP OUTN C1 C1B C2 C2B PDX PDB VBP VBN VBNS VCMFB
 
-* tail, 16x the bias branch (64 uA)
-xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmt cs VBP nt VDDA sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* tail, 18x the bias branch (72 uA), so gm stays above 500 uS at ss_cold
+xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmt cs VBP nt VDDA sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
 * input pair, ABBA halves in their own n-well on cs
-* 2 x 240/0.5 a side: gm about 600 uS at tt, 30 pf-lvt um2 flicker area a half
+* 2 x 240/0.5 a side: gm 650 uS a side at tt, 526 uS at ss_cold
 xm1a fa INP cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xm2a fb INN cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xm2b fb INN cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xm1b fa INP cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* folding sinks, 40 uA over 5 kOhm (0.2 V), large area against flicker
-xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=160 l=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xrsa rsa wsa VSSA sky130_fd_pr__res_high_po w=1 l=14.2
-xwsa wsa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=160 l=2 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xrsb rsb wsb VSSA sky130_fd_pr__res_high_po w=1 l=14.2
-xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* folding sinks, 11x the bias replica (44 uA over 4.5 kOhm, 0.2 V), large area against flicker
+xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 pd=352.58 ps=352.58
+xrsa rsa wsa VSSA sky130_fd_pr__res_high_po w=1 l=12.81
+xwsa wsa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 pd=352.58 ps=352.58
+xrsb rsb wsb VSSA sky130_fd_pr__res_high_po w=1 l=12.81
+xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * CH1, C1 high is straight
 xk1a fa C1 sa VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
