@@ -6,19 +6,24 @@ import sys
 import time
 from pathlib import Path
 
-from . import etf, johnson, readout
-from .run import ROOT, RunError, need, ngspice, signoff_env, values
+from . import etf, johnson, noise, readout
+from .run import ROOT, RunError, ngspice, signoff_env
 
 NOISE_SEED = 20261219
 THERMOPILE_OHMS = 15e3
 
 
 def noise_estimate(env, folder):
-    """The readout's input noise from the noise bench's .noise run at this corner (an estimate)."""
+    """The readout's input noise from the noise bench's .noise runs at this corner (an estimate)."""
     body = [line for line in (ROOT / "benches" / "noise.sp").read_text().splitlines()[1:]
             if not line.lower().startswith(".include")]
     deck = "\n".join([f"* noise estimate at {env['corner']}", f".include {env['header']}", f".include {env['netlist']}", *body])
-    return need(values(ngspice(deck, folder, "noise")), ["input_noise_nv"], "noise estimate")[0] * 1e-9
+    ngspice(deck, folder, "noise")
+    try:
+        _, figure = noise.refer(noise.read_raw(Path(folder) / "noise_fdrive.raw"), noise.read_raw(Path(folder) / "noise_flow.raw"))
+    except noise.NoiseError as error:
+        raise RunError(f"noise estimate: {error}") from None
+    return figure * 1e-9
 
 
 def noise_files(env, folder, readout_density, seed):
