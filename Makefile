@@ -4,7 +4,7 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim typ corners testmode test pytest signoff pending clean
+.PHONY: all cosim typ corners testmode logic test pytest signoff pending clean
 
 all: cosim
 
@@ -25,6 +25,9 @@ corners: cosim
 
 testmode: cosim
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --at code=$(CODE)
+
+logic:
+	benches/logic.sh
 
 test: cosim pytest signoff pending
 
