@@ -1,0 +1,76 @@
+* buffers from the controller's logic outputs to the analog blocks
+.subckt rotep_drivers VDDA VSSA PD CHP CH2P INTRST CMPCLK TSEL TSQ PDX PDB C1 C1B C2 C2B RST RSTB CK TS TSB SQ
++ SQB
+
+* chopper phases, sized for 0.1 pF of switch gates and route on each output
+xc1 VDDA VSSA CHP C1 C1B rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.84 wp2=2 wn3=2 wp3=5 wn4=6 wp4=15
+xc2 VDDA VSSA CH2P C2 C2B rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.84 wp2=2 wn3=2 wp3=5 wn4=6 wp4=15
+
+* power-down and integrator reset, about 50 fF each
+xpd VDDA VSSA PD PDX PDB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.84 wp3=2 wn4=2 wp4=5
+xrst VDDA VSSA INTRST RST RSTB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.84 wp3=2 wn4=2 wp4=5
+
+* test mode is forced off in power-down, so that the divider draws nothing
+xtselinv VDDA VSSA TSEL tselb rotep_drivers_inv wn=0.42 wp=1
+xtsgate VDDA VSSA PD tselb testmode rotep_drivers_nor wn=0.42 wp=2
+xts VDDA VSSA testmode TS TSB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.84 wp3=2 wn4=2 wp4=5
+
+* test square wave, small loads
+xsq VDDA VSSA TSQ SQ SQB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.42 wp3=1 wn4=0.84 wp4=2
+
+* comparator strobe
+xck1 VDDA VSSA CMPCLK ckb rotep_drivers_inv wn=0.42 wp=1
+xck2 VDDA VSSA ckb CK rotep_drivers_inv wn=0.84 wp=2
+
+* route to the other blocks (estimates)
+cwirec1 C1 VSSA 10f
+cwirec1b C1B VSSA 10f
+cwirec2 C2 VSSA 10f
+cwirec2b C2B VSSA 10f
+cwirepdx PDX VSSA 10f
+cwirepdb PDB VSSA 10f
+cwirerst RST VSSA 5f
+cwirerstb RSTB VSSA 5f
+cwireck CK VSSA 5f
+cwirets TS VSSA 5f
+cwiretsb TSB VSSA 5f
+cwiresq SQ VSSA 3f
+cwiresqb SQB VSSA 3f
+.ends rotep_drivers
+
+* true output after four inverters; the complement passes a transmission gate in place of the first
+* inverter, so both paths have four stages, and cross-coupled pairs after the second and third stages
+* pull the two edges together
+.subckt rotep_drivers_pair VDDA VSSA IN TRUE COMPLEMENT params: wn1=0.42 wp1=1 wn2=0.84 wp2=2 wn3=2 wp3=5
++ wn4=6 wp4=15
+xtrue1 VDDA VSSA IN true1 rotep_drivers_inv wn={wn1} wp={wp1}
+xtrue2 VDDA VSSA true1 true2 rotep_drivers_inv wn={wn2} wp={wp2}
+xtrue3 VDDA VSSA true2 true3 rotep_drivers_inv wn={wn3} wp={wp3}
+xtrue4 VDDA VSSA true3 TRUE rotep_drivers_inv wn={wn4} wp={wp4}
+xcomp1 VDDA VSSA IN comp1 rotep_drivers_pass wn={2*wn1} wp={2*wp1}
+xcomp2 VDDA VSSA comp1 comp2 rotep_drivers_inv wn={wn2} wp={wp2}
+xcomp3 VDDA VSSA comp2 comp3 rotep_drivers_inv wn={wn3} wp={wp3}
+xcomp4 VDDA VSSA comp3 COMPLEMENT rotep_drivers_inv wn={wn4} wp={wp4}
+xtie2 VDDA VSSA true2 comp2 rotep_drivers_inv wn={wn1} wp={wp1}
+xtie2b VDDA VSSA comp2 true2 rotep_drivers_inv wn={wn1} wp={wp1}
+xtie3 VDDA VSSA true3 comp3 rotep_drivers_inv wn={wn2} wp={wp2}
+xtie3b VDDA VSSA comp3 true3 rotep_drivers_inv wn={wn2} wp={wp2}
+.ends rotep_drivers_pair
+
+* pmos at 0.25 um, because at 0.15 um it leaks 0.2 uA/um at ff and 125 C
+.subckt rotep_drivers_inv VDDA VSSA A Y params: wn=0.42 wp=1
+mn Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+mp Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends rotep_drivers_inv
+
+.subckt rotep_drivers_pass VDDA VSSA A Y params: wn=0.42 wp=1
+mn Y VDDA A VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+mp Y VSSA A VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends rotep_drivers_pass
+
+.subckt rotep_drivers_nor VDDA VSSA A B Y params: wn=0.42 wp=2
+mna Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+mnb Y B VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+mpa stack A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+mpb Y B stack VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends rotep_drivers_nor
