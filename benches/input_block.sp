@@ -29,10 +29,10 @@ cinnnormal innnormal 0 0.3p
 xnormal vddnormal 0 etfpnormal etfnnormal inpnormal innnormal vcminormal 0 vddnormal sq sqb rotep_input
 
 * switch resistance into a 10k load, and the load that the block adds to the 15k source
-vac etfpac 0 0.61
-vcmac vcmiac 0 0.6
-rloadac inpac vcmiac 10k
-xac vddnormal 0 etfpac etfnac inpac innac vcmiac 0 vddnormal sq sqb rotep_input
+vres etfpres 0 0.61
+vcmres vcmires 0 0.6
+rloadres inpres vcmires 10k
+xres vddnormal 0 etfpres etfnres inpres innres vcmires 0 vddnormal sq sqb rotep_input
 vcap inpcap 0 pwl(0 0.6 1u 0.6 1.1u 0.7)
 vcmcap vcmicap 0 0.6
 xcap vddnormal 0 etfpcap etfncap inpcap inncap vcmicap 0 vddnormal sq sqb rotep_input
@@ -61,8 +61,8 @@ xcap vddnormal 0 etfpcap etfncap inpcap inncap vcmicap 0 vddnormal sq sqb rotep_
 .meas tran spike pp par('v(inpnormal) - v(innnormal)') from={2.25 * period} to={4.25 * period}
 .meas tran spike_uv param='spike * 1e6'
 
-.meas tran vinpac find v(inpac) at=5u
-.meas tran r_on_ohm param='10k * (0.01 / (vinpac - 0.6) - 1)'
+.meas tran vinpres find v(inpres) at=5u
+.meas tran r_on_ohm param='10k * (0.01 / (vinpres - 0.6) - 1)'
 .meas tran qcap integ i(vcap) from=0.9u to=3u
 .meas tran c_inp_ff param='-qcap / 0.1 * 1e15'
 .end

@@ -1,8 +1,8 @@
 * etf and test-mode switches with the test divider
 .subckt rotep_input VDDA VSSA ETFP ETFN INP INN VCMI TS TSB SQ SQB
 
-* thermopile to the input pair in normal mode; 16/0.15 lvt is about 200 ohm at ss and 125 C, which
-* adds 2 nV/rtHz to the 15 kohm source, and puts about 20 fF on INP
+* thermopile to the input pair in normal mode; 16/0.15 lvt is about 180 ohm at ss and 125 C
+* (1.7 nV/rtHz in series with the 15 kohm source), and the block hangs about 50 fF on that source
 ms1 INP TSB ETFP VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * floating return and the other input tied to the common mode through metal
@@ -22,8 +22,9 @@ mdummypp drvd SQ dummysrc VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.2
 mdummypn drvd SQ dummysnk VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 mdummynen dummysnk TS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* divider, 1 Mohm over about 280 ohm: +-250 uV around VCMI at 1.8 V; the dummy tap draws the opposite
-* square current, so VCMI carries only a constant 0.6 uA in test mode
+* divider, 1 Mohm over about 280 ohm: +-250 uV at 1.8 V. The mean of INP sits (vdd/2 - VCMI)/3600
+* above VCMI, which CH1 chops away like any input offset. The dummy tap draws the opposite square
+* current, so VCMI carries only a constant 0.6 uA in test mode.
 xdivp drvp tapp VSSA sky130_fd_pr__res_high_po w=0.35 l=1004
 xtapp tapp VCMI VSSA sky130_fd_pr__res_high_po w=2.85 l=1.2
 xdivd drvd tapd VSSA sky130_fd_pr__res_high_po w=0.35 l=1004
