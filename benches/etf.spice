@@ -1,5 +1,5 @@
 * bench model of the electrothermal filter
-.subckt rotep_etf heat etfp etfn params: vheat=1.8 power=1m fdrive=85k radius=24u
+.subckt rotep_etf HEAT ETFP ETFN params: vheat=1.8 power=1m fdrive=85k radius=24u
 + noisy=0 noisefile="none"
 
 * thermal lag and gain at the simulation temperature
@@ -11,7 +11,7 @@
 .param gain = {200u / (4 / circle * 1m) * exp(lagref - lag)}
 
 * heater power in watts as volts
-bpower power 0 v = {2 * power} * pwr(v(heat) / {vheat}, 2)
+bpower power 0 v = {2 * power} * pwr(v(HEAT) / {vheat}, 2)
 
 * square references in phase and in quadrature with the drive period
 vsine sine 0 pulse(-1 1 0 10p 10p {period / 2 - 10p} {period})
@@ -42,7 +42,7 @@ bpeak peak 0 v = 2 * (abs(v(sineavg)) + abs(v(cosineavg)))
 bdrive drive 0 v = -sgn(v(cosineavg)) * {circle / 2} * (1 - 2 * v(sineavg) / max(v(peak), 1e-12))
 
 * thermopile emf at the fundamental, lagging by the thermal phase
-bemf emf etfn v = {gain * 2 / circle} * v(peak) * sin({2 * circle * fdrive} * time - v(drive) - {lag})
+bemf emf ETFN v = {gain * 2 / circle} * v(peak) * sin({2 * circle * fdrive} * time - v(drive) - {lag})
 .if (noisy == 1)
 .model johnson filesource (file=noisefile amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
 + timerelative=false amplstep=false)
@@ -50,5 +50,5 @@ anoise %vd([noise emf]) johnson
 .else
 vnoise emf noise 0
 .endif
-rthermopile noise etfp 15k
+rthermopile noise ETFP 15k
 .ends rotep_etf
