@@ -38,8 +38,8 @@ module rotep_ctrl_tb;
   end
 
   // reference model
-  // It works from the edge count since wake-up and the tables of the timing
-  // section, not from the controller's counters.
+  // It works from the edge count since wake-up and the tick tables, not from
+  // the controller's counters.
   int     enable_edges;
   bit     awake;
   longint edge_index;
@@ -363,7 +363,7 @@ module rotep_ctrl_tb;
     expect_result(1, 128, "normal, random decisions");
     random_decisions = 1'b0;
 
-    // abort by EN falling, in the windows and in the reset
+    // abort by EN falling, twice
     cycles(20 * 72);
     EN = 1'b0;
     cycles(50);
@@ -399,6 +399,7 @@ module rotep_ctrl_tb;
     CODE = 7'd12;
     wait_done(SHORT, "restart after CODE abort");
     expect_result(104, 109, "test, CODE 12");
+    // abort in the integrator reset
     cycles(5 * 72);
     TEST = 1'b0;
     wait_done(SHORT, "restart after TEST cleared");

@@ -83,3 +83,16 @@ The testbench compares every output with a behavioural model in every clock cycl
 The reset test samples all 25 output bits in reset and at 40 points after it, with EN high, with EN low and in test mode, and counts every bit that is X or Z.
 
 tests/faults/tsq_not_inverted.patch is a planted fault that drops the inversion of TSQ. The bench then reports about 3.5 million failures, and the 32768-window test-mode results at CODE 12, 18 and 24 come out as 13653, 8192 and 19115 instead of about 27307, 16384 and 5461.
+
+## Implementation
+
+benches/flow.sh (`make flow`, bench flow) runs the stock OpenROAD flow on sky130hd under build/, with rtl/rotep_ctrl.sdc (163.4 ns clock, 30 ns input and output delays, 5% early and late derates) and two cores. The flow repairs the slow corner (ss_n40C_1v60, which is slower than ss_100C_1v60 at this supply) and the fast corner (ff_n40C_1v95, the fastest flip-flops). The script then times the routed design with its SPEF at each corner and prints the worst setup or hold slack of each, recovery and removal included. The violations figure adds detailed-routing DRC errors, antenna violations and maximum slew, capacitance and fanout violations.
+
+| figure | result |
+|---|---|
+| slack_slow_ns | 0.358 (hold; setup slack is 101 ns) |
+| slack_fast_ns | 0.117 (removal of the sequencer's reset) |
+| violations | 0 |
+| standard-cell area | 6023 um² in a 17327 um² die, 100 flip-flops |
+
+A full run takes about 5 minutes.
