@@ -4,7 +4,7 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim typ corners testmode logic test pytest signoff pending clean
+.PHONY: all cosim typ corners testmode logic flow test pytest signoff pending clean
 
 all: cosim
 
@@ -28,6 +28,9 @@ testmode: cosim
 
 logic:
 	benches/logic.sh
+
+flow:
+	benches/flow.sh
 
 test: cosim pytest signoff pending
 

@@ -43,12 +43,6 @@ bdrive drive 0 v = -sgn(v(cosineavg)) * {circle / 2} * (1 - 2 * v(sineavg) / max
 
 * thermopile emf at the fundamental, lagging by the thermal phase
 bemf emf ETFN v = {gain * 2 / circle} * v(peak) * sin({2 * circle * fdrive} * time - v(drive) - {lag})
-.if (noisy == 1)
-.model johnson filesource (file=noisefile amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
-+ timerelative=false amplstep=false)
-anoise %vd([noise emf]) johnson
-.else
-vnoise emf noise 0
-.endif
-rthermopile noise ETFP 15k
+* its Johnson noise is a seeded source that the bench puts in series
+rthermopile emf ETFP 15k
 .ends rotep_etf

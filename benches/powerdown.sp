@@ -2,7 +2,7 @@ rotep power-down current with enable low
 .include ../spice/rotep_analog.spice
 .include etf.spice
 .include harness.spice
-xetf heat_b etfp etfn rotep_etf
+xetf heat_b etfp etfn rotep_etf vheat={vddd}
 .param en_at=1
 
 * enable stays low; the current is read once the power-down transient has died out

@@ -2,7 +2,7 @@ rotep supply current while converting
 .include ../spice/rotep_analog.spice
 .include etf.spice
 .include harness.spice
-xetf heat_b etfp etfn rotep_etf
+xetf heat_b etfp etfn rotep_etf vheat={vddd}
 
 * 16 drive periods of conversion, from two periods after the reset is released
 .param period={72/6.12e6} measure_from={0.5u+11*period} measure_to={0.5u+27*period}

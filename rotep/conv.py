@@ -26,13 +26,16 @@ def noise_estimate(env, folder):
     return figure * 1e-9
 
 
-def noise_files(env, folder, readout_density, seed):
-    """Seeded sequences at one sample a tick: the thermopile's Johnson noise and the readout's own input noise."""
+def noise_sources(env, folder, readout_density, seed):
+    """Seeded sequences at one sample a tick, in series with the ETF: its thermopile's Johnson noise, then the readout's own."""
     bandwidth, stop = readout.CLOCK / 2, readout.stop_time()
-    thermopile = johnson.write_pwl(Path(folder) / "thermopile_noise.pwl", johnson.density(THERMOPILE_OHMS, env["temp"]), bandwidth, stop, seed)
-    own = johnson.write_pwl(Path(folder) / "readout_noise.pwl", readout_density, bandwidth, stop, seed + 1)
-    return [f'.model readoutnoise filesource(file="{own.name}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)',
-            "areadoutnoise %vd([etfp etf_out]) readoutnoise"], f'noisy=1 noisefile="{thermopile.name}"'
+    files = {"thermopile": (johnson.density(THERMOPILE_OHMS, env["temp"]), seed), "readout": (readout_density, seed + 1)}
+    lines = []
+    for name, (density, draw) in files.items():
+        path = johnson.write_pwl(Path(folder) / f"{name}_noise.pwl", density, bandwidth, stop, draw).resolve()
+        lines.append(f'.model {name}noise filesource(file="{path}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 '
+                     'timerelative=false amplstep=false)')
+    return lines + ["athermopilenoise %vd([etf_mid etf_out]) thermopilenoise", "areadoutnoise %vd([etfp etf_mid]) readoutnoise"]
 
 
 def main(argv=None):
@@ -50,8 +53,8 @@ def main(argv=None):
         print(f"phase_error_deg = {measured - 5 * code:.4f}")
     else:
         readout_noise = noise_estimate(env, folder)
-        noise, etf_options = noise_files(env, folder, readout_noise, NOISE_SEED + 2 * int(env.get("seed") or 0))
-        found = readout.simulate(env, folder, "conv", noise=noise, etf_options=etf_options)
+        noise = noise_sources(env, folder, readout_noise, NOISE_SEED + 2 * int(env.get("seed") or 0))
+        found = readout.simulate(env, folder, "conv", noise=noise)
         measured, mu = readout.phase(found, env["vdd"])
         print(f"input_noise_estimate_nv = {readout_noise * 1e9:.3f}")
         print(f"phase_deg = {measured:.4f}")

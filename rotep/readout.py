@@ -18,7 +18,7 @@ def stop_time(windows=SHORT_WINDOWS):
     return ENABLE_AT + (RESET_PERIODS + windows + 1.5) * PERIOD
 
 
-def deck(env, folder, test=False, code=18, noise=None, etf_options="", windows=SHORT_WINDOWS):
+def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
     """A transient deck of one conversion; DOUT is read at the end, after exactly one DONE."""
     if not COSIM.is_file():
         raise RunError(f"{COSIM} is missing: run 'make cosim' first")
@@ -32,7 +32,7 @@ def deck(env, folder, test=False, code=18, noise=None, etf_options="", windows=S
              harness, f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
              "* ETF with its thermopile noise, then the readout's own noise referred to the input",
              *(noise or ["vreadoutnoise etf_out etfp 0"]),
-             f"xetf heat_b etf_out etfn rotep_etf {etf_options}".rstrip(), "",
+             "xetf heat_b etf_out etfn rotep_etf vheat={vddd}", "",
              f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
              ".meas tran done_time when v(done_b)={vddd/2} rise=1",
              ".meas tran done_again when v(done_b)={vddd/2} rise=2",

@@ -43,13 +43,15 @@ def simulate(folder, temp_c, noisefile=None, stop=SETTLE + 8, step="20n"):
     """Bench ETF driven by an 85 kHz square wave; returns time and v(etfp) - v(etfn)."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    noise = f'noisy=1 noisefile="{noisefile}"' if noisefile else "noisy=0"
+    noise = (f'.model johnson filesource(file="{noisefile}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 '
+             'timerelative=false amplstep=false)\nanoise %vd([etfp etfout]) johnson' if noisefile else "vnoise etfp etfout 0")
     high = PERIOD / 2 - EDGE
     deck = f"""bench etf at {temp_c} degC
 .include {ROOT / 'benches' / 'etf.spice'}
 .temp {temp_c}
 vheat heat 0 pulse(0 1.8 {DELAY} {EDGE} {EDGE} {high} {PERIOD})
-xetf heat etfp etfn rotep_etf {noise}
+xetf heat etfout etfn rotep_etf
+{noise}
 rreturn etfn 0 1meg
 .control
 tran 10n {DELAY + (stop + 1) * PERIOD} 0 {step}
