@@ -35,7 +35,7 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
              "xetf heat_b etf_out etfn rotep_etf vheat={vddd}", "",
              f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
              ".meas tran done_time when v(done_b)={vddd/2} rise=1",
-             ".meas tran done_again when v(done_b)={vddd/2} rise=2",
+             ".meas tran done_last when v(done_b)={vddd/2} rise=last",
              *(f".meas tran {name} find v({name}_b) at={stop * 1e6 - 0.1:.3f}u" for name in DOUT),
              f".meas tran outp_peak max v(xdut.outp) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
              f".meas tran outn_peak max v(xdut.outn) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
@@ -46,10 +46,10 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
 def count(found, vddd, windows=SHORT_WINDOWS):
     """DOUT after the run, checked against one DONE and the window count."""
     need(found, ["done_time"], "conversion")
-    if "done_again" in found:
+    if abs(need(found, ["done_last"], "conversion")[0] - found["done_time"]) > PERIOD:
         raise RunError("DONE rose twice in one conversion run")
     expected = ENABLE_AT + (RESET_PERIODS + windows) * PERIOD
-    if abs(found["done_time"] - expected) > 2 * PERIOD:
+    if abs(found["done_time"] - expected) > 5 / CLOCK:
         raise RunError(f"DONE came at {found['done_time'] * 1e6:.2f} us, not near {expected * 1e6:.2f} us")
     bits = need(found, [f"d{bit}" for bit in range(15, -1, -1)], "DOUT")
     return decode.word([decode.level(volts, vddd) for volts in bits])

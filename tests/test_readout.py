@@ -1,0 +1,65 @@
+import pytest
+
+from rotep import readout
+from rotep.run import RunError, values
+
+DONE = readout.ENABLE_AT + (readout.RESET_PERIODS + readout.SHORT_WINDOWS) * readout.PERIOD + 2.5 / readout.CLOCK
+
+
+def found_for(count, done=DONE, last=None, supply=1.8):
+    found = {"done_time": done, "done_last": done if last is None else last}
+    for bit in range(16):
+        found[f"d{bit}"] = supply if count >> bit & 1 else 0.0
+    return found
+
+
+def test_count_reads_dout_msb_first():
+    assert readout.count(found_for(76), 1.8) == 76
+    assert readout.count(found_for(0x4001), 1.8) == 0x4001
+
+
+def test_sine_phase_from_count():
+    phase, mu = readout.phase(found_for(76), 1.8)
+    assert mu == pytest.approx(76 / 128)
+    assert phase == pytest.approx(79.38, abs=0.01)
+
+
+def test_square_phase_from_count():
+    phase, _ = readout.phase(found_for(107), 1.8, test=True)
+    assert phase == pytest.approx(135 - 90 * 107 / 128)
+
+
+def test_done_out_of_time_fails():
+    with pytest.raises(RunError, match="DONE came"):
+        readout.count(found_for(76, done=DONE - 2 * readout.PERIOD), 1.8)
+
+
+def test_second_done_fails():
+    with pytest.raises(RunError, match="twice"):
+        readout.count(found_for(76, last=DONE + 137 * readout.PERIOD), 1.8)
+
+
+def test_missing_or_garbled_bits_fail():
+    found = found_for(76)
+    del found["d3"]
+    with pytest.raises(RunError, match="d3"):
+        readout.count(found, 1.8)
+    found = found_for(76)
+    found["d5"] = 0.9
+    with pytest.raises(ValueError, match="neither low nor high"):
+        readout.count(found, 1.8)
+    with pytest.raises(RunError, match="done_time"):
+        readout.count({}, 1.8)
+
+
+def test_count_beyond_windows_fails():
+    with pytest.raises(ValueError):
+        readout.phase(found_for(129), 1.8)
+
+
+def test_values_skip_failed_measures():
+    log = "done_time           =   1.612e-03\nd3 = 1.8\nmeas tran d4 find failed!\nd4 = failed\n"
+    found = values(log)
+    assert found["done_time"] == pytest.approx(1.612e-3)
+    assert found["d3"] == 1.8
+    assert "d4" not in found
