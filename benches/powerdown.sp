@@ -6,7 +6,8 @@ xetf heat_b etfp etfn rotep_etf vheat={vddd}
 .param en_at=1
 
 * enable stays low; the current is read once the power-down transient has died out
-.tran 10n 200u 0 327n
+* the run must not end on a clock edge: ngspice then stops with a time step too small
+.tran 10n 201u 0 327n
 .meas tran isupply avg i(vsupply) from=150u to=200u
 .meas tran ipd_ua param='-isupply*1e6'
 .end
