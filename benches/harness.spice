@@ -12,9 +12,14 @@ vground vssa 0 0
 vclockcontrol clockcontrol 0 0.5
 aclock clockcontrol clk clock
 
-* every clock edge must be an analog breakpoint: without this bridge the controller
-* counted extra clock edges whenever the solver rejected a time step
-aclockbridge [clk] [clk_b] toanalog
+* every rising clock edge must be an analog breakpoint: without this bridge the controller
+* counted extra clock edges whenever the solver rejected a time step. A toggle flop halves
+* the breakpoints, since the controller acts on rising edges only.
+.model toggle d_tff
+.model high d_pullup
+ahigh one high
+atoggle one clk null null clockhalf clockhalfb toggle
+aclockbridge [clockhalf] [clockhalf_b] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 .model todigital adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model controller d_cosim(simulation="$ROOT/build/rotep_cosim.so")

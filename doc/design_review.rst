@@ -62,3 +62,23 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - low
      - Resolution is computed over 85000 periods, and the stretch row is printed as unmet.
      - Not built yet: the model does not exist.
+   * - R2-1
+     - A 128-period conversion never reaches a chop inversion, so unchopped DC current is not cancelled there. At 125 °C, 5 nA moves the density from 0.390 to 0.305 and the decoded phase by about 9°, while the 0.25° offset budget allows only 0.13 nA.
+     - high
+     - Proposed: LEN = 0 becomes two 128-window halves of opposite polarity, each after its own integrator reset and ETF settling, whose counts are averaged. Not built yet.
+     - Still open. The transistor rows run without mismatch and cannot show it; a fixed-seed mismatch run of conv is not built yet.
+   * - R2-2
+     - A radio that stops CLK as it drops EN would leave PD low and HEAT high, about 150 uA and 2 mW, because a clocked controller never sees EN fall.
+     - high
+     - PD is forced high and HEAT low combinationally whenever EN is low, and EN low clears the sequencer asynchronously.
+     - The controller's self-checking bench drops EN with the clock stopped in both heater states and checks PD and HEAT.
+   * - R2-3
+     - A signed model_delta_deg passes the agreement row however far the model lies below the transistors, since the row has only a maximum.
+     - medium
+     - model_delta_deg is the absolute difference between the model's and the transistors' decoded phases.
+     - Not built yet: the model does not exist, and conv prints no model_delta_deg. The rule stands in the open items.
+   * - R2-4
+     - What the controller does after DONE or an abort with EN still high was undefined, and a CODE change in test mode was no abort, so a reading could mix two codes.
+     - medium
+     - With EN high the controller starts a new conversion, with its 9-period reset, after every DONE or abort, and a CODE change in test mode aborts.
+     - The controller's self-checking bench covers aborts by EN, TEST, LEN and CODE, and the restart after DONE and after an abort.

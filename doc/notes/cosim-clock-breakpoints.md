@@ -4,4 +4,4 @@ The first whole-readout conversion at tt and 27 °C raised DONE at 1.590 ms inst
 
 The cause is the clock. The XSPICE oscillator that clocks the controller adds no analog source, so its edges fall between analog timepoints. When the solver then rejected a time step and stepped back, the controller inside d_cosim had already taken that edge and took it again, so it gained a tick. A 110 us run of the real top released the integrator reset two ticks early.
 
-The fix bridges the clock to an analog node in the harness. Every edge is then an analog breakpoint and no edge lies inside a rejected step. The same 110 us run then released the reset at 106.783 us, as with the stand-in. The conversion bench also checks that DONE comes within five ticks of its nominal time, so a lost or gained edge fails the run.
+The fix makes every rising clock edge an analog breakpoint, so no rising edge lies inside a rejected step. The harness bridges a toggle flop clocked by the controller's clock to an analog node, which gives one breakpoint a rising edge. The same 110 us run then released the reset at 106.783 us, as with the stand-in. Bridging the clock itself gave the same result with 23% more timepoints (9333 against 7219 over 100 us at tt). The conversion bench also checks that DONE comes within five ticks of its nominal time, so a lost or gained edge fails the run.
