@@ -16,12 +16,12 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - The PMOS current sources feed the integrator after CH1, so their mismatch (about 66 nA sigma for 10 uA sources) is a DC current that the loop cannot absorb at 125 °C.
      - high
      - CH2 at the PMOS cascode sources, high on ticks 0 to 35 in every window and mode.
-     - CH2 is in the core and the controller. The core mismatch run (10 samples at ss_hot and ff_hot, input shorted, mean differential output current over one window at most 5 nA at 3 sigma) is not built yet.
+     - The offset bench with its own row: 10 mismatch samples at ss_hot and ff_hot, input shorted, both choppers running, mean differential current over one window within ±5 nA at 3 sigma.
    * - DR2
      - A booster that senses the cascode source after CH1 turns its offset and flicker noise into unchopped DC current and low-frequency noise (25 nA for 5 mV).
      - high
      - Each booster senses its own folding or PMOS source node ahead of the chopper and reaches the cascode gate through gate switches driven with that chopper.
-     - The noise bench lists each device's contribution at f_drive and f_drive/32768. The DC part waits for the DR1 mismatch run.
+     - The noise bench lists each device's contribution at f_drive and f_drive/32768. The offset bench covers the DC part.
    * - DR3
      - One 32768-period conversion carries 0.0192° rms of the ETF's Johnson noise, 0.25 °C at 3 sigma, so a noisy conversion cannot show the readout error.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - A 128-period conversion never reaches a chop inversion, so unchopped DC current is not cancelled there. At 125 °C, 5 nA moves the density from 0.390 to 0.305 and the decoded phase by about 9°, while the 0.25° offset budget allows only 0.13 nA.
      - high
      - Proposed: LEN = 0 becomes two 128-window halves of opposite polarity, each after its own integrator reset and ETF settling, whose counts are averaged. Not built yet.
-     - Still open. The transistor rows run without mismatch and cannot show it; a fixed-seed mismatch run of conv is not built yet.
+     - Still open. The offset bench gives about 1.3 nA sigma of unchopped current at 125 °C, enough for about 2° of error in a 128-period conversion of a mismatched die. The transistor rows run without mismatch and cannot show it, and a fixed-seed mismatch run of conv is not built yet.
    * - R2-2
      - A radio that stops CLK as it drops EN would leave PD low and HEAT high, about 150 uA and 2 mW, because a clocked controller never sees EN fall.
      - high
