@@ -5,14 +5,20 @@ rotep wake-up from enable, whole readout
 xetf heat_b etfp etfn rotep_etf vheat={vddd}
 .param en_at=20u
 
-.save v(xdut.outp) v(xdut.outn) @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+* integrator common mode through a 0.5 us filter, so that the few-ns spikes at chopper edges do not count
+bcm cmraw 0 v = (v(xdut.outp) + v(xdut.outn)) / 2
+rcm cmraw cmfiltered 500
+ccm cmfiltered 0 1n
 
-* the controller holds the integrator in reset for 9 periods after enable
+.save v(cmfiltered) @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* the controller holds the integrator in reset for 9 periods after enable (until about 126.5 us),
+* so the settled values are read at the end of the reset, before the first window moves the outputs
 .control
-tran 10n 130.03u 0 0.5u
+tran 10n 125.03u 0 0.5u
 let wake = 20e-6
 let tail = abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
-let cm = (v(xdut.outp) + v(xdut.outn)) / 2
+let cm = v(cmfiltered)
 let n = length(time) - 1
 let tail_final = tail[n]
 let cm_final = cm[n]
