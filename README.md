@@ -21,24 +21,27 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads) and was made by `signoff sim signoff/rotep.toml BENCH --corner CORNER` on this tree. Noise figures are .noise estimates, because ngspice devices are silent in transient. No figure comes from the model yet, and no part is drawn yet.
+Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads), no part is drawn yet, and no figure comes from the model yet. The figures were made by `signoff run signoff/rotep.toml` on this tree, except the wake-up, offset and input-pole figures, which were made by `signoff sim signoff/rotep.toml BENCH` after the wake-up bench was last changed. Noise figures are .noise estimates, because ngspice devices are silent in transient. Conversions run for 9 reset periods and 128 windows with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 periods, 27 °C at tt (deg) | ±2 | 0.80 | pending | pending | pending | conv |
-| decimated phase error at tt, -40 / 125 °C (deg) | ±2 | 0.14 / 0.74 | | | | conv |
-| test-mode phase error, CODE 18 (deg) | ±2 | 0.00 | pending | pending | pending | testmode |
+| decimated phase error, 128 periods (deg) | ±2 | 0.80 | 0.14 | 0.74 | 0.74 | conv |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.14 / 0.80 / 0.74 | | | | conv |
+| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / 0.23 | 0.47 / 0.00 / 0.23 | 0.47 / 0.00 / -0.47 | testmode |
 | input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.37 | 9.27 | 11.35 | 11.39 | noise |
-| wake-up from EN (us) | ≤ 100 | 1.66 | | | | wakeup |
+| wake-up from EN (us) | ≤ 100 | 2.62 | 2.54 | 2.72 | 2.74 | wakeup |
 | analog supply current while converting (uA) | ≤ 400 | 126 | | | | supply |
-| power-down current, 125 °C (uA) | ≤ 1 | | | | 0.20 | powerdown |
+| power-down current (uA) | ≤ 1 | | | | 0.20 | powerdown |
 | CMFB phase margin (deg) | ≥ 45 | 78.0 | 79.6 | 79.0 | 76.2 | loops |
 | worst booster phase margin (deg) | ≥ 45 | 77.6 | 79.3 | 76.5 | 72.0 | loops |
-| bias start-up after a 1 us ramp (us) | ≤ 100 | 0.28 | 0.59 | 0.57 | 0.29 | startup |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 0.28 / 0 | 0.59 / 0 | 0.57 / 0 | 0.29 / 0 | startup |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | 2.65 | 4.00 | offset |
 | input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.17 | 0.15 | 0.18 | 0.19 | inputpole |
-| controller bench failures / unknowns after reset | 0 / 0 | 0 / 0 | | | | logic |
+| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | | -262 | | | headroom |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
+| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.358 / 0.117, 0 | | | | flow |
 
-The readout error and resolution rows need the Python model, which is not built yet. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+A conversion run takes 11 to 13 CPU-minutes at tt, against the plan's 6. The saturation margin at ss_cold is not met, and the readout error, resolution and model agreement rows wait for the Python model. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 
