@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. Nothing was simulated in either review; the covering runs came later. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -31,17 +31,17 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - At 125 °C the 128-sample budget did not close, and 15 kΩ at the input lags 0.46° per pF.
      - high
      - 0.52° quantization, 1.20° noise and at most 0.25° systematic offset, so INP is held to 0.5 pF. The conv bench sizes the readout's noise from its own .noise estimate.
-     - The input-pole check and the 20-seed conv run at ss_hot: see the results below.
+     - The inputpole bench holds the lag at 85 kHz to 0.25° at every corner as a row of the project's configuration. The 20-seed conv run at ss_hot is not recorded yet.
    * - DR5
      - The constant-gm pair falls to 414 uS at ss_hot, and flicker at 85 kHz needs device areas that load INP with about 3 pF.
      - high
      - gm of at least 500 uS at every corner (600 uS at tt), degenerated sinks and sources, stated areas, and the pair in an n-well tied to its common source.
-     - The noise bench at every corner with each device's contribution.
+     - The noise bench at every corner with each device's contribution, and the frontend bench, which prints the pair's gm (526 uS a side at ss_cold, the lowest of the four corners).
    * - DR6
      - An ordinary NMOS follower in the CMFB leaves no output common-mode window at ss, 1.62 V, -40 °C.
      - high
      - Low-threshold followers, and the full stack stated in the core's netlist.
-     - The headroom bench at ss_cold with ±0.25 V forced per side.
+     - The headroom bench at ss_cold with ±0.25 V forced per side, as a row of the project's configuration. It reads -262 mV against 50 mV and stays open.
    * - DR7
      - With TEST = 1 and LEN = 1 the decision inverts at period 16384 but the test square wave does not, so the loop runs away.
      - medium
