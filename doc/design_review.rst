@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - A 128-period conversion never reaches a chop inversion, so unchopped DC current is not cancelled there. At 125 °C, 5 nA moves the density from 0.390 to 0.305 and the decoded phase by about 9°, while the 0.25° offset budget allows only 0.13 nA.
      - high
      - Proposed: LEN = 0 becomes two 128-window halves of opposite polarity, each after its own integrator reset and ETF settling, whose counts are averaged. Not built yet.
-     - Still open. Over 10 mismatch samples the offset bench gives 0.87 nA sigma at ss_hot and 1.33 nA at ff_hot. By the plan's reference currents each nA moves a 128-period reading at 125 °C by about 1.8°, so a mismatched die can miss the 2° row. The transistor rows run without mismatch and cannot show it, and a fixed-seed mismatch run of conv is not built yet.
+     - Still open. Over 10 mismatch samples the offset bench gives 0.87 nA sigma at ss_hot and 1.33 nA at ff_hot. By the plan's reference currents each nA moves a 128-period reading at 125 °C by about 1.8°, and by more here, because the capacitor sees half the differential signal current (see the note on the integrator ramp). A mismatched die can therefore miss the 2° row. The transistor rows run without mismatch and cannot show it, and a fixed-seed mismatch run of conv is not built yet.
    * - R2-2
      - A radio that stops CLK as it drops EN would leave PD low and HEAT high, about 150 uA and 2 mW, because a clocked controller never sees EN fall.
      - high
