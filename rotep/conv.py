@@ -38,6 +38,16 @@ def noise_sources(env, folder, readout_density, seed):
     return lines + ["athermopilenoise %vd([etf_mid etf_out]) thermopilenoise", "areadoutnoise %vd([etfp etf_mid]) readoutnoise"]
 
 
+def parse_code(text):
+    try:
+        code = float(text)
+    except (TypeError, ValueError):
+        raise RunError(f"SIGNOFF_CODE is {text!r}, not a test code") from None
+    if code != int(code):
+        raise RunError(f"test code {code} is not a whole number")
+    return int(code)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test", action="store_true", help="test mode at the code that signoff sets")
@@ -46,15 +56,15 @@ def main(argv=None):
     env = signoff_env()
     folder = Path(env["dir"])
     if args.test:
-        code = int(float(os.environ.get("SIGNOFF_CODE", "nan")))
+        code = parse_code(os.environ.get("SIGNOFF_CODE"))
         found = readout.simulate(env, folder, "testmode", test=True, code=code)
         measured, mu = readout.phase(found, env["vdd"], test=True)
         print(f"phase_deg = {measured:.4f}")
         print(f"phase_error_deg = {measured - 5 * code:.4f}")
     else:
         readout_noise = noise_estimate(env, folder)
-        noise = noise_sources(env, folder, readout_noise, NOISE_SEED + 2 * int(env.get("seed") or 0))
-        found = readout.simulate(env, folder, "conv", noise=noise)
+        sources = noise_sources(env, folder, readout_noise, NOISE_SEED + 2 * int(env.get("seed") or 0))
+        found = readout.simulate(env, folder, "conv", noise=sources)
         measured, mu = readout.phase(found, env["vdd"])
         print(f"input_noise_estimate_nv = {readout_noise * 1e9:.3f}")
         print(f"phase_deg = {measured:.4f}")

@@ -51,7 +51,7 @@ def count(found, vddd, windows=SHORT_WINDOWS):
     expected = ENABLE_AT + (RESET_PERIODS + windows) * PERIOD
     if abs(found["done_time"] - expected) > 5 / CLOCK:
         raise RunError(f"DONE came at {found['done_time'] * 1e6:.2f} us, not near {expected * 1e6:.2f} us")
-    bits = need(found, [f"d{bit}" for bit in range(15, -1, -1)], "DOUT")
+    bits = need(found, DOUT, "DOUT")
     return decode.word([decode.level(volts, vddd) for volts in bits])
 
 

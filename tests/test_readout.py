@@ -1,6 +1,7 @@
 import pytest
 
 from rotep import readout
+from rotep.conv import parse_code
 from rotep.run import RunError, values
 
 DONE = readout.ENABLE_AT + (readout.RESET_PERIODS + readout.SHORT_WINDOWS) * readout.PERIOD + 2.5 / readout.CLOCK
@@ -63,3 +64,11 @@ def test_values_skip_failed_measures():
     assert found["done_time"] == pytest.approx(1.612e-3)
     assert found["d3"] == 1.8
     assert "d4" not in found
+
+
+def test_code_from_signoff():
+    assert parse_code("18") == 18
+    assert parse_code("24.0") == 24
+    for garbled in (None, "", "x", "18.5"):
+        with pytest.raises(RunError):
+            parse_code(garbled)
