@@ -11,8 +11,8 @@ JOHNSON_15K_27C = math.sqrt(4 * 1.380649e-23 * 300.15 * 15e3) * 1e9
 
 
 def load():
-    return (noise.read_raw(CASES / "noise_fdrive.raw"),
-            noise.read_raw(CASES / "noise_flow.raw"))
+    return (noise.read_raw(CASES / "noise_fdrive_case.txt"),
+            noise.read_raw(CASES / "noise_flow_case.txt"))
 
 
 def rows_by_device(rows):
@@ -73,7 +73,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_truncated_file_fails(tmp_path):
-    text = (CASES / "noise_flow.raw").read_text().splitlines()
+    text = (CASES / "noise_flow_case.txt").read_text().splitlines()
     (tmp_path / "noise_flow.raw").write_text("\n".join(text[:-3]) + "\n")
     with pytest.raises(noise.NoiseError, match="variables"):
         noise.read_raw(tmp_path / "noise_flow.raw")
@@ -94,8 +94,8 @@ def test_missing_input_spectrum_fails():
 
 
 def test_main_prints_the_figure(tmp_path, capsys):
-    for name in ("noise_fdrive.raw", "noise_flow.raw"):
-        shutil.copy(CASES / name, tmp_path / name)
+    for name in ("noise_fdrive", "noise_flow"):
+        shutil.copy(CASES / f"{name}_case.txt", tmp_path / f"{name}.raw")
     assert noise.main([str(tmp_path)]) == 0
     lines = [line for line in capsys.readouterr().out.splitlines()
              if line.startswith("input_noise_nv = ")]
