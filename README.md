@@ -21,11 +21,11 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads), no part is drawn yet, and no figure comes from the model yet. The figures were made by `signoff run signoff/rotep.toml` on this tree, except the wake-up, offset and input-pole figures, which were made by `signoff sim signoff/rotep.toml BENCH` after the wake-up bench was last changed. Noise figures are .noise estimates, because ngspice devices are silent in transient. Conversions run for 9 reset periods and 128 windows with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources.
+Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads), no part is drawn yet, and no figure comes from the model yet. The figures were made by the `signoff run signoff/rotep.toml` of `make test` on a clean clone of this tree. Noise figures are .noise estimates, because ngspice devices are silent in transient. Conversions run for 9 reset periods and 128 windows with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 periods (deg) | ±2 | 0.80 | 0.14 | 0.74 | 0.74 | conv |
+| decimated phase error, 128 periods (deg) | ±2 | 0.80 | 0.14 | 0.74 | -0.11 | conv |
 | decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.14 / 0.80 / 0.74 | | | | conv |
 | test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / 0.23 | 0.47 / 0.00 / 0.23 | 0.47 / 0.00 / -0.47 | testmode |
 | input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.37 | 9.27 | 11.35 | 11.39 | noise |
@@ -41,7 +41,7 @@ Every figure below comes from the schematic (transistor level, SKY130, junction 
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
 | controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.358 / 0.117, 0 | | | | flow |
 
-A conversion run takes 11 to 13 CPU-minutes at tt, against the plan's 6. The saturation margin at ss_cold is not met, and the readout error, resolution and model agreement rows wait for the Python model. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+In that run a conversion took 8 to 10 CPU-minutes and a test-mode run 9 to 11.5, against the plan's 6, and the spec check took 28 minutes on 8 cores. The saturation margin at ss_cold is not met, and the readout error, resolution and model agreement rows wait for the Python model. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 
