@@ -15,6 +15,7 @@ F_DRIVE = 85e3
 F_LOW = F_DRIVE / 32768
 
 CHOPPED = (
+    "xin", "xin.*",
     "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt",
     "xcore.xms?", "xcore.xrs?", "xcore.xws?",
     "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",
