@@ -1,17 +1,25 @@
-rotep front-end offset current, input shorted, both choppers running
+ROTEP front-end offset current, input shorted, both choppers running
+.include ../spice/rotep_drivers.spice
 .include ../spice/rotep_bias.spice
 .include ../spice/rotep_core.spice
 .include ../spice/rotep_cmfb.spice
 
-* tick 163.4 ns, 72 ticks a period; CH1 on the 45 degree reference (ticks 27 to 62), CH2 on ticks 0 to 35
+* tick 163.4 ns, 72 ticks a period; CHP on the 45 degree reference (ticks 27 to 62), CH2P on ticks 0 to 35
 .param tick={1/6.12e6} period={72*tick}
 vdd vdda 0 {vdd}
-vpdx pdx 0 0
-vpdb pdb 0 {vdd}
-vc1 c1 0 pulse(0 {vdd} {27*tick} 1n 1n {36*tick-1n} {period})
-vc1b c1b 0 pulse({vdd} 0 {27*tick} 1n 1n {36*tick-1n} {period})
-vc2 c2 0 pulse({vdd} 0 {36*tick} 1n 1n {36*tick-1n} {period})
-vc2b c2b 0 pulse(0 {vdd} {36*tick} 1n 1n {36*tick-1n} {period})
+
+* controller outputs with 1 ns edges through 100 ohm, as in the whole-readout harness
+vchp chp_src 0 pulse(0 {vdd} {27*tick} 1n 1n {36*tick-1n} {period})
+vch2p ch2p_src 0 pulse({vdd} 0 {36*tick} 1n 1n {36*tick-1n} {period})
+rchp chp_src chp 100
+rch2p ch2p_src ch2p 100
+vpd pd 0 0
+vintrst intrst 0 0
+vcmpclk cmpclk 0 0
+vtsel tsel 0 0
+vtsq tsq 0 0
+
+xdrv vdda 0 pd chp ch2p intrst cmpclk tsel tsq pdx pdb c1 c1b c2 c2b rst rstb ck ts tsb sq sqb rotep_drivers
 
 * shorted input at the input common mode, through the thermopile resistance
 rs vcmi inp 15k
