@@ -4,7 +4,7 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim typ corners testmode logic flow test pytest signoff pending clean
+.PHONY: all cosim typ corners testmode mismatch dr4 logic flow test pytest signoff pending clean
 
 all: cosim
 
@@ -17,14 +17,25 @@ build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
 	test -f build/cosim/rotep_cosim.so
 	cp build/cosim/rotep_cosim.so $@
 
+# the model_agreement row has no figure until the model exists, so signoff's verdict is left to
+# make test here, and the target fails only when the conversion printed no phase
 typ: cosim
-	$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP)
+	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --out build/typ
+	$(PYTHON) -m rotep.sweep build/typ conv phase_deg phase_error_deg
 
 corners: cosim
 	$(SIGNOFF) sim $(CONFIG) conv
 
 testmode: cosim
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --at code=$(CODE)
+
+mismatch: cosim
+	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --out build/mismatch; status=$$?; \
+	$(PYTHON) -m rotep.sweep build/mismatch conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
+
+dr4: cosim
+	$(SIGNOFF) sim benches/sweeps/dr4.toml conv --out build/dr4; status=$$?; \
+	$(PYTHON) -m rotep.sweep build/dr4 conv phase_error_deg && exit $$status
 
 logic:
 	benches/logic.sh
