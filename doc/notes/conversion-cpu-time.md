@@ -1,0 +1,9 @@
+# CPU time of a whole-readout conversion
+
+A 128-window conversion at tt took 786 CPU-seconds in a `signoff sim` run of the landed tree with four conversions in parallel on 8 cores, and the first CI run spent 192 of its 281 CPU-minutes in test mode. A conversion must cost at most 5 CPU-minutes, so the whole CI run fits a 2-core machine.
+
+Timepoint histograms of 60 us runs showed where the time goes. A quiet tick costs about 4.5 timepoints, because the clock bridge puts a breakpoint on every rising clock edge and the step restarts small after each one. Every heater, chopper and test-square-wave edge cost about 50 timepoints and most of the Newton iterations, and one step in six was rejected. Test mode adds two square-wave edges a period through the test drivers, divider and input pair, which is 12% more timepoints and 17% more iterations than a conversion in the same window.
+
+The edges were limited by the charge tolerance in the truncation-error test, not by the circuit. With chgtol raised from 1e-14 to 1e-12 C, an edge costs about 17 timepoints, rejected steps fell from 637 to 23 in 60 us, and iterations halved. Raising trtol from 7 to 20 changed nothing, and abstol 1e-10 saved 1%. The full conversion at tt and 27 °C then took 384 CPU-seconds against 786 and decoded to the same count (75 of 128), with the integrator peak 2 mV apart. The harness sets chgtol for every whole-readout bench.
+
+Removing the clock bridge would save another 14%, but the bridge keeps the controller from counting a clock edge twice after a rejected step (see the note on controller clock edges), so it stays.
