@@ -1,5 +1,5 @@
 module rotep_ctrl #(
-  parameter int RESET_PERIODS = 9
+  parameter int RESET_PERIODS = 3
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -25,10 +25,10 @@ module rotep_ctrl #(
   localparam logic [6:0] STROBE_TICK = 7'd16;
   localparam logic [6:0] DECIDE_TICK = 7'd17;
   localparam logic [6:0] WINDOW_TICK = 7'd18;
-  localparam logic [14:0] SHORT_LAST = 15'd127;
-  localparam logic [14:0] LONG_LAST = 15'd32767;
-  localparam logic [14:0] CHOP_WINDOW = 15'd16384;
-  localparam int PERIOD_BITS = $clog2(RESET_PERIODS + 1);
+  localparam logic [13:0] SHORT_LAST = 14'd63;
+  localparam logic [13:0] LONG_LAST = 14'd16383;
+  localparam int MIDDLE_PERIODS = 2;
+  localparam int PERIOD_BITS = $clog2((RESET_PERIODS > MIDDLE_PERIODS ? RESET_PERIODS : MIDDLE_PERIODS) + 1);
 
   // enable synchroniser
   // EN low clears the whole sequencer at once, so a radio may stop the clock
@@ -70,9 +70,10 @@ module rotep_ctrl #(
 
   // sequencer state
   logic                   converting;
+  logic                   second;
   logic [6:0]             tick;
   logic [PERIOD_BITS-1:0] periods;
-  logic [14:0]            window;
+  logic [13:0]            window;
   logic [15:0]            ones;
   logic                   decision;
   logic                   use135;
@@ -83,9 +84,10 @@ module rotep_ctrl #(
   logic [6:0]             code;
 
   logic                   converting_next;
+  logic                   second_next;
   logic [6:0]             tick_next;
   logic [PERIOD_BITS-1:0] periods_next;
-  logic [14:0]            window_next;
+  logic [13:0]            window_next;
   logic [15:0]            ones_next;
   logic                   decision_next;
   logic                   use135_next;
@@ -96,17 +98,20 @@ module rotep_ctrl #(
   logic [6:0]             code_next;
   logic                   finish;
 
-  logic        window_start;
-  logic        period_start;
-  logic        abort;
-  logic [14:0] last_window;
+  logic                   window_start;
+  logic                   period_start;
+  logic                   abort;
+  logic [13:0]            last_window;
+  logic [PERIOD_BITS-1:0] reset_last;
 
   assign last_window = long_mode ? LONG_LAST : SHORT_LAST;
+  assign reset_last = second ? PERIOD_BITS'(MIDDLE_PERIODS) : PERIOD_BITS'(RESET_PERIODS);
   assign abort = (test_in != test_mode) || (long_in != long_mode)
                  || (test_mode && code_in != code);
 
   always_comb begin
     converting_next  = converting;
+    second_next      = second;
     periods_next     = periods;
     window_next      = window;
     ones_next        = ones;
@@ -126,11 +131,12 @@ module rotep_ctrl #(
     if (tick_next == DECIDE_TICK)
       decision_next = CMP;
 
-    // restart with the integrator reset
+    // restart with the first half's reset
     // A restart that falls between window starts gets one extra partial
     // period, so the reset always spans RESET_PERIODS full periods.
     if (abort) begin
       converting_next = 1'b0;
+      second_next     = 1'b0;
       periods_next    = window_start ? PERIOD_BITS'(1) : '0;
       use135_next     = 1'b0;
       test_next       = test_in;
@@ -138,31 +144,33 @@ module rotep_ctrl #(
       code_next       = code_in;
     end else if (window_start) begin
       if (!converting) begin
-        if (periods == PERIOD_BITS'(RESET_PERIODS)) begin
+        if (periods == reset_last) begin
           converting_next = 1'b1;
           window_next     = '0;
           use135_next     = 1'b0;
-          ones_next       = 16'd1;
+          ones_next       = second ? ones + 16'd1 : 16'd1;
         end else begin
           periods_next = periods + PERIOD_BITS'(1);
         end
       end else if (window == last_window) begin
-        finish          = 1'b1;
+        finish          = second;
         converting_next = 1'b0;
+        second_next     = !second;
         periods_next    = PERIOD_BITS'(1);
         use135_next     = 1'b0;
       end else begin
-        window_next = window + 15'd1;
+        window_next = window + 14'd1;
         use135_next = decision ^ invert;
         ones_next   = ones + {15'd0, ~(decision ^ invert)};
       end
     end
 
-    // chop inversion, switched at the heater edge ahead of the window
+    // heater inversion
+    // It follows the half at the next tick 0, so the heater keeps whole
+    // half-periods and has inverted 90 ticks before the middle reset ends.
     if (period_start) begin
       invert_last_next = invert;
-      invert_next = converting_next && window != last_window
-                    && window + 15'd1 >= CHOP_WINDOW;
+      invert_next = second_next;
     end
   end
 
@@ -208,6 +216,7 @@ module rotep_ctrl #(
     if (!enable_sync) begin
       awake       <= 1'b0;
       converting  <= 1'b0;
+      second      <= 1'b0;
       tick        <= DECIDE_TICK;
       periods     <= '0;
       window      <= '0;
@@ -229,6 +238,7 @@ module rotep_ctrl #(
     end else begin
       awake       <= 1'b1;
       converting  <= converting_next;
+      second      <= second_next;
       tick        <= tick_next;
       periods     <= periods_next;
       window      <= window_next;
