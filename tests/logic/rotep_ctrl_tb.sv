@@ -4,8 +4,9 @@ module rotep_ctrl_tb;
 
   localparam real HALF_PERIOD = 81.7;
   localparam int TICKS = 72;
-  localparam int RESET_TICKS = 9 * 72;
-  localparam int CHOP_WINDOW = 16384;
+  localparam int RESET_PERIODS = 3;
+  localparam int RESET_TICKS = RESET_PERIODS * 72;
+  localparam int MIDDLE_TICKS = 2 * 72;
   localparam int ETF_LAG = 16;
 
   logic        CLK = 1'b0;
@@ -48,9 +49,12 @@ module rotep_ctrl_tb;
   int     mode_code;
   logic [8:0] mode_stage1;
   logic [8:0] mode_stage2;
+  int     half_windows;
   longint first_window;
-  int     windows;
-  bit     reference135 [0:32767];
+  longint middle_start;
+  longint second_window;
+  longint done_edge;
+  bit     reference135;
   int     count45;
   bit     last_decision;
   bit     invert_now;
@@ -82,13 +86,22 @@ module rotep_ctrl_tb;
 
   task automatic start_reset(longint position);
     first_window = next_window_start(position) + RESET_TICKS;
+    middle_start = first_window + half_windows * TICKS;
+    second_window = middle_start + MIDDLE_TICKS;
+    done_edge = second_window + half_windows * TICKS;
+    reference135 = 1'b0;
   endtask
+
+  function automatic bit in_half(longint position);
+    return (position >= first_window && position < middle_start)
+           || (position >= second_window && position < done_edge);
+  endfunction
 
   task automatic capture_mode(logic [8:0] mode);
     mode_test = mode[8];
     mode_long = mode[7];
     mode_code = mode[6:0];
-    windows = mode_long ? 32768 : 128;
+    half_windows = mode_long ? 16384 : 64;
   endtask
 
   always @(negedge EN or negedge RST_N) begin
@@ -106,7 +119,6 @@ module rotep_ctrl_tb;
   always @(posedge CLK) begin
     logic [8:0] mode_seen;
     int tick;
-    longint window;
     if (RST_N) begin
       done_now = 1'b0;
       mode_seen = mode_stage2;
@@ -133,29 +145,26 @@ module rotep_ctrl_tb;
             || (mode_test && mode_seen[6:0] != mode_code)) begin
           capture_mode(mode_seen);
           start_reset(edge_index);
-        end else if (tick == 18 && edge_index >= first_window) begin
-          window = (edge_index - first_window) / TICKS;
-          if (window == windows) begin
-            done_now = 1'b1;
-            result = count45;
-            start_reset(edge_index);
-          end else begin
-            if (window == 0) begin
-              reference135[0] = 1'b0;
-              count45 = 0;
-            end else begin
-              reference135[window] = last_decision ^ (window >= CHOP_WINDOW);
-            end
-            if (!reference135[window])
-              count45++;
-          end
+        end else if (tick == 18 && edge_index == done_edge) begin
+          done_now = 1'b1;
+          result = count45;
+          start_reset(edge_index);
+        end else if (tick == 18) begin
+          if (edge_index == first_window)
+            count45 = 0;
+          if (!in_half(edge_index))
+            reference135 = 1'b0;
+          else if (edge_index == first_window || edge_index == second_window)
+            reference135 = 1'b0;
+          else
+            reference135 = last_decision ^ (edge_index > middle_start);
+          if (in_half(edge_index) && !reference135)
+            count45++;
         end
 
-        if (tick == 0) begin
-          window = (edge_index + 18 - first_window) / TICKS;
-          invert_now = edge_index + 18 >= first_window
-                       && window >= CHOP_WINDOW && window < windows;
-        end
+        // the heater follows the half at tick 0
+        if (tick == 0)
+          invert_now = edge_index > middle_start && edge_index < done_edge;
       end
 
       if (awake)
@@ -181,7 +190,6 @@ module rotep_ctrl_tb;
     outputs_t value;
     int tick;
     bit converting;
-    bit use135;
     int delay;
     value = '0;
     value.pd = 1'b1;
@@ -190,13 +198,12 @@ module rotep_ctrl_tb;
     value.done = done_now;
     if (awake && EN) begin
       tick = tick_at(edge_index);
-      converting = edge_index >= first_window;
-      use135 = converting ? reference135[(edge_index - first_window) / TICKS] : 1'b0;
+      converting = in_half(edge_index);
       delay = (mode_code > 71) ? 71 : mode_code;
       value.pd = 1'b0;
       value.heat = !mode_test && drive_at(edge_index);
       value.ch2p = tick < 36;
-      value.chp = use135 ? (tick >= 45 || tick <= 8) : (tick >= 27 && tick <= 62);
+      value.chp = reference135 ? (tick >= 45 || tick <= 8) : (tick >= 27 && tick <= 62);
       value.cmpclk = tick == 16;
       value.intrst = !converting;
       value.tsel = mode_test;
@@ -246,8 +253,11 @@ module rotep_ctrl_tb;
 
   // behavioural readout driving CMP
   // The ETF stands in as the heater drive delayed by ETF_LAG ticks, and the
-  // test square wave feeds the integrator directly in test mode.
+  // test square wave feeds the integrator directly in test mode. The signal
+  // is scaled by 8 so that dc_offset can model an unchopped current of a
+  // fraction of it.
   int      integrator = 0;
+  int      dc_offset = 0;
   bit      heat_line [0:127];
   longint  clock_count = 0;
   bit      random_decisions = 1'b0;
@@ -267,7 +277,7 @@ module rotep_ctrl_tb;
     if (INTRST)
       integrator = 0;
     else
-      integrator += CHP ? input_sign : -input_sign;
+      integrator += 8 * (CHP ? input_sign : -input_sign) + dc_offset;
 
     if (CMPCLK) begin
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
@@ -323,6 +333,84 @@ module rotep_ctrl_tb;
       fail({"DONE after ", label});
   endtask
 
+  // DONE time, counted from the first rising edge that samples EN high
+  task automatic time_done(int wanted, string label);
+    int edges;
+    edges = 0;
+    do begin
+      @(posedge CLK);
+      #1;
+      edges++;
+    end while (!DONE && edges <= wanted + 1);
+    checks++;
+    if (!DONE || edges - 1 != wanted) begin
+      failures++;
+      $display("failed: %s gave DONE %0d cycles after EN, model %0d", label, edges - 1, wanted);
+    end else begin
+      $display("%s: DONE %0d cycles after EN", label, edges - 1);
+    end
+    // let done_seen count this strobe before the next wait_done
+    cycles(2);
+  endtask
+
+  // positions in the model's conversion
+  task automatic wait_edge(longint position);
+    while (!awake || edge_index < position)
+      @(negedge CLK);
+  endtask
+
+  task automatic into_first_half(int windows);
+    wait_edge(first_window + windows * TICKS + 30);
+  endtask
+
+  task automatic into_middle(int ticks);
+    wait_edge(middle_start + ticks);
+  endtask
+
+  task automatic into_second_half(int windows);
+    wait_edge(second_window + windows * TICKS + 30);
+  endtask
+
+  // restart after an abort
+  // INTRST must stay high for the whole first reset, and the first window
+  // after it must see the heater, or TSQ in test mode, in normal polarity.
+  task automatic expect_restart(string label);
+    int high;
+    int delay;
+    bit ch2p_line [0:143];
+    bit heat_line_seen [0:143];
+    bit tsq_line [0:143];
+    bit test_seen;
+    high = 0;
+    while (high < RESET_TICKS + 80 && (high < 3 || INTRST)) begin
+      cycles(1);
+      high++;
+    end
+    checks++;
+    if (high < RESET_TICKS || high >= RESET_TICKS + 80) begin
+      failures++;
+      $display("failed: %s held INTRST for %0d cycles", label, high);
+    end
+
+    for (int step = 0; step < 144; step++) begin
+      ch2p_line[step] = CH2P;
+      heat_line_seen[step] = HEAT;
+      tsq_line[step] = TSQ;
+      cycles(1);
+    end
+    test_seen = TSEL;
+    delay = (CODE > 71) ? 71 : int'(CODE);
+    for (int step = 72; step < 144; step++) begin
+      checks++;
+      if (test_seen ? (tsq_line[step] != ch2p_line[step - delay] || heat_line_seen[step])
+                    : heat_line_seen[step] != ch2p_line[step]) begin
+        failures++;
+        $display("failed: %s restarted with the heater drive inverted", label);
+        break;
+      end
+    end
+  endtask
+
   // clock stopped, EN dropped
   task automatic drop_enable_stopped(string label);
     clock_run = 1'b0;
@@ -341,19 +429,19 @@ module rotep_ctrl_tb;
     cycles(20);
   endtask
 
-  localparam int SHORT = (9 + 128 + 2) * 72;
-  localparam int LONG = (9 + 32768 + 2) * 72;
+  localparam int SHORT_DONE = 2 + (RESET_PERIODS + 64 + 2 + 64) * TICKS;
+  localparam int LONG_DONE = 2 + (RESET_PERIODS + 16384 + 2 + 16384) * TICKS;
+  localparam int SHORT = SHORT_DONE + 2 * TICKS;
+  localparam int LONG = LONG_DONE + 2 * TICKS;
 
   initial begin
-    int start;
-
     cycles(5);
     RST_N = 1'b1;
     cycles(20);
 
     // normal conversions and restart after DONE
     EN = 1'b1;
-    wait_done(SHORT, "first conversion");
+    time_done(SHORT_DONE, "first conversion");
     expect_result(76, 80, "normal, 80 degrees");
     wait_done(SHORT, "restart after DONE");
     expect_result(76, 80, "normal, second conversion");
@@ -363,45 +451,98 @@ module rotep_ctrl_tb;
     expect_result(1, 128, "normal, random decisions");
     random_decisions = 1'b0;
 
-    // abort by EN falling, twice
-    cycles(20 * 72);
+    // unchopped offset of 1/8 of the signal, cancelled by the two halves
+    dc_offset = 1;
+    wait_done(SHORT, "unchopped offset");
+    expect_result(76, 80, "normal, unchopped offset");
+    dc_offset = -1;
+    wait_done(SHORT, "negative unchopped offset");
+    expect_result(76, 80, "normal, negative unchopped offset");
+    dc_offset = 0;
+
+    // EN dropped in the first half, then in the first reset
+    into_first_half(20);
     EN = 1'b0;
     cycles(50);
     EN = 1'b1;
-    expect_no_done(12 * 72, "EN abort");
+    expect_restart("EN low in the first half");
+    wait_edge(first_window - 100);
     EN = 1'b0;
     cycles(3);
     EN = 1'b1;
-    wait_done(SHORT, "restart after EN abort");
-    expect_result(76, 80, "normal after EN abort");
+    expect_restart("EN low in the first reset");
+    wait_done(SHORT, "restart after EN low");
+    expect_result(76, 80, "normal after EN low");
 
-    // abort by LEN changing, twice
-    cycles(30 * 72);
+    // EN dropped in the middle reset, before and after the heater inverts
+    into_middle(30);
+    EN = 1'b0;
+    cycles(5);
+    EN = 1'b1;
+    expect_restart("EN low in the middle reset, heater normal");
+    into_middle(100);
+    EN = 1'b0;
+    cycles(5);
+    EN = 1'b1;
+    expect_restart("EN low in the middle reset, heater inverted");
+    wait_done(SHORT, "restart after EN low in the middle reset");
+    expect_result(76, 80, "normal after EN low in the middle reset");
+
+    // EN dropped in the second half
+    into_second_half(30);
+    EN = 1'b0;
+    cycles(7);
+    EN = 1'b1;
+    expect_restart("EN low in the second half");
+    wait_done(SHORT, "restart after EN low in the second half");
+    expect_result(76, 80, "normal after EN low in the second half");
+
+    // LEN changed in the first half and back in the new reset
+    into_first_half(30);
     LEN = 1'b1;
-    expect_no_done(40 * 72, "LEN abort");
+    expect_restart("LEN changed in the first half");
     LEN = 1'b0;
-    wait_done(SHORT, "restart after LEN abort");
-    expect_result(76, 80, "normal after LEN abort");
+    expect_restart("LEN changed back");
+    wait_done(SHORT, "restart after LEN changed");
+    expect_result(76, 80, "normal after LEN changed");
+
+    // LEN changed in the middle reset
+    into_middle(60);
+    LEN = 1'b1;
+    cycles(10);
+    LEN = 1'b0;
+    expect_restart("LEN changed in the middle reset");
+    wait_done(SHORT, "restart after LEN changed in the middle reset");
+    expect_result(76, 80, "normal after LEN changed in the middle reset");
 
     // CODE is ignored outside test mode
-    cycles(50 * 72);
+    into_second_half(10);
     CODE = 7'd33;
-    wait_done(SHORT, "CODE change outside test mode");
+    wait_done(SHORT, "CODE changed outside test mode");
     expect_result(76, 80, "normal with CODE changed");
 
-    // abort by TEST, then by CODE in test mode
-    cycles(40 * 72);
+    // TEST set in the second half, then CODE changed in the second half
+    into_second_half(40);
     TEST = 1'b1;
     CODE = 7'd18;
-    wait_done(SHORT, "restart after TEST abort");
+    expect_restart("TEST set in the second half");
+    wait_done(SHORT, "restart after TEST set");
     expect_result(62, 66, "test, CODE 18");
-    cycles(60 * 72);
+    into_second_half(20);
     CODE = 7'd12;
-    wait_done(SHORT, "restart after CODE abort");
+    expect_restart("CODE changed in the second half");
+    wait_done(SHORT, "restart after CODE changed");
     expect_result(104, 109, "test, CODE 12");
-    // abort in the integrator reset
-    cycles(5 * 72);
+
+    // CODE changed in the middle reset, TEST cleared in the first reset
+    into_middle(110);
+    CODE = 7'd24;
+    expect_restart("CODE changed in the middle reset");
+    wait_done(SHORT, "restart after CODE changed in the middle reset");
+    expect_result(19, 24, "test, CODE 24");
+    cycles(TICKS);
     TEST = 1'b0;
+    expect_restart("TEST cleared in the first reset");
     wait_done(SHORT, "restart after TEST cleared");
     expect_result(76, 80, "normal after test mode");
 
@@ -420,40 +561,43 @@ module rotep_ctrl_tb;
     CODE = 7'd0;
     wait_done(2 * SHORT, "back to normal");
 
-    // EN dropped with the clock stopped, heater high and low
-    cycles(30 * 72);
+    // EN dropped with the clock stopped, heater high in the first half and
+    // low in the second
+    into_first_half(20);
     @(posedge HEAT);
     cycles(10);
     drop_enable_stopped("EN low with the heater high");
     EN = 1'b1;
-    cycles(30 * 72);
+    expect_restart("EN back after the heater high");
+    into_second_half(20);
     @(negedge HEAT);
     cycles(10);
     drop_enable_stopped("EN low with the heater low");
     EN = 1'b1;
+    expect_restart("EN back after the heater low");
     wait_done(SHORT, "restart after stopped clock");
     expect_result(76, 80, "normal after stopped clock");
 
-    // test mode over the chop inversion
+    // test mode over both long halves
     EN = 1'b0;
     TEST = 1'b1;
     LEN = 1'b1;
     CODE = 7'd12;
     cycles(10);
     EN = 1'b1;
-    wait_done(LONG, "test, CODE 12, 32768 windows");
-    expect_result(27299, 27314, "test, CODE 12, 32768 windows");
+    time_done(LONG_DONE, "test, CODE 12, 2 x 16384 windows");
+    expect_result(27299, 27314, "test, CODE 12, 2 x 16384 windows");
     CODE = 7'd18;
-    wait_done(LONG, "test, CODE 18, 32768 windows");
-    expect_result(16377, 16391, "test, CODE 18, 32768 windows");
+    wait_done(LONG, "test, CODE 18, 2 x 16384 windows");
+    expect_result(16377, 16391, "test, CODE 18, 2 x 16384 windows");
     CODE = 7'd24;
-    wait_done(LONG, "test, CODE 24, 32768 windows");
-    expect_result(5454, 5469, "test, CODE 24, 32768 windows");
+    wait_done(LONG, "test, CODE 24, 2 x 16384 windows");
+    expect_result(5454, 5469, "test, CODE 24, 2 x 16384 windows");
 
-    // normal mode over the chop inversion
+    // normal mode over both long halves
     TEST = 1'b0;
-    wait_done(LONG, "normal, 32768 windows");
-    expect_result(20017, 20032, "normal, 32768 windows");
+    wait_done(LONG, "normal, 2 x 16384 windows");
+    expect_result(20017, 20032, "normal, 2 x 16384 windows");
 
     EN = 1'b0;
     cycles(10);
