@@ -56,18 +56,17 @@ module rotep_reset_tb;
     cycles(3);
     sample("in reset");
 
-    // released with EN high, through the integrator reset into the windows
+    // released with EN high, through both halves and the restart
+    // A step of 71 cycles moves the sample back one tick every period.
     RST_N = 1'b1;
     for (step = 1; step <= 12; step++) begin
       cycles(1);
       sample("after release");
     end
-    for (step = 0; step < 12; step++) begin
-      cycles(72);
-      sample("in the first periods");
+    for (step = 0; step < 140; step++) begin
+      cycles(71);
+      sample("in a normal conversion");
     end
-    cycles(400);
-    sample("in the windows");
 
     // EN low, then reset again with EN low and in test mode
     EN = 1'b0;
@@ -83,9 +82,9 @@ module rotep_reset_tb;
       sample("after release, EN low");
     end
     EN = 1'b1;
-    for (step = 0; step < 8; step++) begin
-      cycles(20);
-      sample("test mode");
+    for (step = 0; step < 140; step++) begin
+      cycles(71);
+      sample("in a test-mode conversion");
     end
 
     $display("reset test: %0d samples of 25 output bits", samples);
