@@ -5,7 +5,7 @@ rotep controller in d_cosim, smoke test of the wrapper and its bit order
 vclockcontrol clockcontrol 0 0.5
 aclock clockcontrol clk clock
 
-* inputs: enable at 0.5 us, normal mode, 128 windows
+* inputs: enable at 0.5 us, normal mode, two halves of 64 windows
 * cmp toggles every 3 drive periods, away from the strobe
 .model todigital adc_bridge(in_low=0.9 in_high=0.9)
 .model toanalog dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
@@ -39,7 +39,7 @@ meas tran t_strobe2 when v(cmpclk_a)=0.9 rise=2 from=t_rst
 meas tran t_strobe_end when v(cmpclk_a)=0.9 fall=1 from=t_strobe1
 meas tran t_done when v(done_a)=0.9 rise=1
 meas tran t_done_end when v(done_a)=0.9 fall=1 from=t_done
-meas tran t_reset_again when v(intrst_a)=0.9 rise=1 from=t_rst
+meas tran t_reset_again when v(intrst_a)=0.9 rise=last
 meas tran t_heat when v(heat_a)=0.9 rise=2
 meas tran t_heat_fall when v(heat_a)=0.9 fall=1 from=t_heat
 meas tran t_chp_heat when v(chp_a)=0.9 rise=1 from=t_heat
@@ -49,7 +49,7 @@ let chp_after_start_ticks = (t_chp - t_rst)/tick
 let strobe_after_start_ticks = (t_strobe1 - t_rst)/tick
 let strobe_period_ticks = (t_strobe2 - t_strobe1)/tick
 let strobe_width_ticks = (t_strobe_end - t_strobe1)/tick
-let windows = (t_done - t_rst)/(72*tick)
+let periods_to_done = (t_done - t_rst)/(72*tick)
 let done_width_ticks = (t_done_end - t_done)/tick
 let heat_width_ticks = (t_heat_fall - t_heat)/tick
 let reset_again_ticks = (t_reset_again - t_done)/tick
@@ -71,7 +71,7 @@ echo strobe_period_ticks = $&strobe_period_ticks
 echo strobe_width_ticks = $&strobe_width_ticks
 echo heat_width_ticks = $&heat_width_ticks
 echo chp_after_heat_ticks = $&chp_after_heat_ticks
-echo windows = $&windows
+echo periods_to_done = $&periods_to_done
 echo done_width_ticks = $&done_width_ticks
 echo reset_again_ticks = $&reset_again_ticks
 echo dout = $&dout

@@ -1,4 +1,9 @@
-"""Command benches conv and testmode: one 128-period conversion of the whole readout at the signoff corner."""
+"""Command benches conv and testmode: one conversion of the whole readout at the signoff corner.
+
+A conversion runs two halves of 64 windows, the second with the heater and the decision inverted.
+Every mismatch sample sees the same noise sequence as the nominal run, so only a noise_seed
+parameter (the DR4 sweep) draws another.
+"""
 
 import argparse
 import os
@@ -7,7 +12,7 @@ import time
 from pathlib import Path
 
 from . import etf, johnson, noise, readout
-from .run import ROOT, RunError, ngspice, signoff_env
+from .run import ROOT, RunError, need, ngspice, signoff_env
 
 NOISE_SEED = 20261219
 THERMOPILE_OHMS = 15e3
@@ -38,6 +43,17 @@ def noise_sources(env, folder, readout_density, seed):
     return lines + ["athermopilenoise %vd([etf_mid etf_out]) thermopilenoise", "areadoutnoise %vd([etfp etf_mid]) readoutnoise"]
 
 
+def noise_seed(env):
+    text = env.get("noise_seed", "0")
+    try:
+        seed = float(text)
+    except ValueError:
+        raise RunError(f"SIGNOFF_NOISE_SEED is {text!r}, not a seed") from None
+    if seed != int(seed) or seed < 0:
+        raise RunError(f"noise seed {text} is not a whole number of zero or more")
+    return int(seed)
+
+
 def parse_code(text):
     try:
         code = float(text)
@@ -63,14 +79,16 @@ def main(argv=None):
         print(f"phase_error_deg = {measured - 5 * code:.4f}")
     else:
         readout_noise = noise_estimate(env, folder)
-        sources = noise_sources(env, folder, readout_noise, NOISE_SEED + 2 * int(env.get("seed") or 0))
+        sources = noise_sources(env, folder, readout_noise, NOISE_SEED + 2 * noise_seed(env))
         found = readout.simulate(env, folder, "conv", noise=sources)
         measured, mu = readout.phase(found, env["vdd"])
         print(f"input_noise_estimate_nv = {readout_noise * 1e9:.3f}")
         print(f"phase_deg = {measured:.4f}")
         print(f"phase_error_deg = {measured - etf.phase_deg(env['temp']):.4f}")
     print(f"density_45 = {mu:.5f}")
-    print(f"integrator_peak_v = {max(found.get('outp_peak', float('nan')), found.get('outn_peak', float('nan'))):.4f}")
+    outp, outn = need(found, ["outp_peak", "outn_peak"], "integrator peaks")
+    print(f"outp_peak_v = {outp:.4f}")
+    print(f"outn_peak_v = {outn:.4f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
 
 

@@ -1,21 +1,42 @@
 """The whole readout in ngspice: the analog top, the bench ETF and the controller through d_cosim."""
 
+import re
+
 from . import decode
 from .run import ROOT, RunError, need, ngspice, values
 
 CLOCK = 6.12e6
 TICKS = 72
 PERIOD = TICKS / CLOCK
-RESET_PERIODS = 9
 SHORT_WINDOWS = 128
+GAP_PERIODS = 2
 ENABLE_AT = 0.5e-6
 COSIM = ROOT / "build" / "rotep_cosim.so"
+CONTROLLER = ROOT / "rtl" / "rotep_ctrl.sv"
+
+
+def reset_periods(source=CONTROLLER):
+    """The controller's RESET_PERIODS default, read from its source so that the two never differ."""
+    found = re.findall(r"parameter\s+int\s+RESET_PERIODS\s*=\s*(\d+)", source.read_text())
+    if len(found) != 1:
+        raise RunError(f"{source} declares RESET_PERIODS {len(found)} times, not once")
+    return int(found[0])
+
+
+RESET_PERIODS = reset_periods()
+
+
+def periods(windows=SHORT_WINDOWS):
+    """Drive periods from the first reset to DONE: two halves, each after its own reset."""
+    if windows % 2:
+        raise RunError(f"{windows} windows do not split into two halves")
+    return RESET_PERIODS + windows // 2 + GAP_PERIODS + windows // 2
 
 DOUT = [f"d{bit}" for bit in range(15, -1, -1)]
 
 
 def stop_time(windows=SHORT_WINDOWS):
-    return ENABLE_AT + (RESET_PERIODS + windows + 1.5) * PERIOD
+    return ENABLE_AT + (periods(windows) + 1.5) * PERIOD
 
 
 def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
@@ -48,7 +69,7 @@ def count(found, vddd, windows=SHORT_WINDOWS):
     need(found, ["done_time"], "conversion")
     if abs(need(found, ["done_last"], "conversion")[0] - found["done_time"]) > PERIOD:
         raise RunError("DONE rose twice in one conversion run")
-    expected = ENABLE_AT + (RESET_PERIODS + windows) * PERIOD
+    expected = ENABLE_AT + periods(windows) * PERIOD
     if abs(found["done_time"] - expected) > 5 / CLOCK:
         raise RunError(f"DONE came at {found['done_time'] * 1e6:.2f} us, not near {expected * 1e6:.2f} us")
     bits = need(found, DOUT, "DOUT")

@@ -1,10 +1,10 @@
 import pytest
 
 from rotep import readout
-from rotep.conv import parse_code
+from rotep.conv import noise_seed, parse_code
 from rotep.run import RunError, values
 
-DONE = readout.ENABLE_AT + (readout.RESET_PERIODS + readout.SHORT_WINDOWS) * readout.PERIOD + 2.5 / readout.CLOCK
+DONE = readout.ENABLE_AT + readout.periods() * readout.PERIOD + 2.5 / readout.CLOCK
 
 
 def found_for(count, done=DONE, last=None, supply=1.8):
@@ -72,3 +72,35 @@ def test_code_from_signoff():
     for garbled in (None, "", "x", "18.5"):
         with pytest.raises(RunError):
             parse_code(garbled)
+
+
+def test_done_follows_both_halves_and_the_gap():
+    assert readout.periods(128) == readout.RESET_PERIODS + 64 + 2 + 64
+    assert readout.periods(32768) == readout.RESET_PERIODS + 16384 + 2 + 16384
+    with pytest.raises(RunError, match="two halves"):
+        readout.periods(127)
+
+
+def test_done_one_half_early_fails():
+    with pytest.raises(RunError, match="DONE came"):
+        readout.count(found_for(76, done=DONE - 66 * readout.PERIOD), 1.8)
+
+
+def test_reset_periods_read_once_from_the_controller(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module m #(\n  parameter int RESET_PERIODS = 5\n) ();\nendmodule\n")
+    assert readout.reset_periods(source) == 5
+    source.write_text("module m ();\nendmodule\n")
+    with pytest.raises(RunError, match="0 times"):
+        readout.reset_periods(source)
+    source.write_text("parameter int RESET_PERIODS = 5\nparameter int RESET_PERIODS = 7\n")
+    with pytest.raises(RunError, match="2 times"):
+        readout.reset_periods(source)
+
+
+def test_noise_seed_from_signoff():
+    assert noise_seed({}) == 0
+    assert noise_seed({"noise_seed": "7"}) == 7
+    for garbled in ("x", "1.5", "-1"):
+        with pytest.raises(RunError):
+            noise_seed({"noise_seed": garbled})
