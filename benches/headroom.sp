@@ -28,8 +28,11 @@ vswing outp outn 0.5
 set devices = ( m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2b.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices m.xcore.xmsa.msky130_fd_pr__nfet_01v8 m.xcore.xmsb.msky130_fd_pr__nfet_01v8 m.xcore.xmna.msky130_fd_pr__nfet_01v8 m.xcore.xmnb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmqa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmqb.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.xcore.xbna.msky130_fd_pr__nfet_01v8_lvt m.xcore.xlna.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbnb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xlnb.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.xcore.xbpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xlpa.msky130_fd_pr__nfet_01v8 m.xcore.xbpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xlpb.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcore.xvfn.msky130_fd_pr__nfet_01v8_lvt m.xcore.xvsn.msky130_fd_pr__nfet_01v8 m.xcore.xvfp.msky130_fd_pr__pfet_01v8_lvt m.xcore.xvsp.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcore.xbtna.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbina.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbrna.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbdna.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbmna.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbona.msky130_fd_pr__nfet_01v8_lvt m.xcore.xblna.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcore.xbtnb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbinb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbrnb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbdnb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbmnb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbonb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xblnb.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcore.xbtpa.msky130_fd_pr__nfet_01v8 m.xcore.xbipa.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbrpa.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbdpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbopa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xblpa.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcore.xbtpb.msky130_fd_pr__nfet_01v8 m.xcore.xbipb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbrpb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbdpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbmpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbopb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xblpb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcmfb.xfp.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfn.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfr.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices m.xcmfb.xip.msky130_fd_pr__nfet_01v8 m.xcmfb.xin.msky130_fd_pr__nfet_01v8 m.xcmfb.xir.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcmfb.xte.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xea.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xeb.msky130_fd_pr__pfet_01v8_lvt )

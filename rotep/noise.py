@@ -18,8 +18,7 @@ CHOPPED = (
     "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt",
     "xcore.xms?", "xcore.xrs?", "xcore.xws?",
     "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",
-    "xcore.xbn?", "xcore.xbp?", "xcore.xln?", "xcore.xlp?",
-    "xcore.xwb?", "xcore.xwl*", "xcore.xwq?",
+    "xcore.xb*", "xcore.xwl*", "xcore.xv*",
 )
 SOURCE = ("rs",)
 
