@@ -18,7 +18,7 @@ CHOPPED = (
     "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt",
     "xcore.xms?", "xcore.xrs?", "xcore.xws?",
     "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",
-    "xcore.xb*", "xcore.xwl*", "xcore.xv*",
+    "xcore.xb*", "xcore.xi*", "xcore.xwl*", "xcore.xv*",
 )
 SOURCE = ("rs",)
 

@@ -25,6 +25,13 @@ xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 p
 xrsb rsb wsb VSSA sky130_fd_pr__res_high_po w=1 l=12.81
 xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
+* 0.25 uA into each fold node, so the PMOS sources need less than the CMFB's fixed
+* replica share and the output common mode sits about 17 mV higher
+xiwa iwa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xifa fa VBP iwa VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xiwb iwb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xifb fb VBP iwb VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
 * CH1, C1 high is straight
 xk1a fa C1 sa VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk1b fb C1 sb VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,7 +62,7 @@ xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 p
 
 * fold node reference, VBNS less an lvt VGS: tracks the sink's resistor drop and VDSAT
 * at every corner, 0.2 uA
-xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xvsn vrn VBN vwn VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvwn vwn PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
