@@ -7,7 +7,8 @@
 .subckt rotep_core VDDA VSSA INP INN OUTP OUTN C1 C1B C2 C2B PDX PDB VBP VBN VBNS VCMFB
 
 * tail, 18x the bias branch (72 uA), so gm stays above 500 uS at ss_cold
-xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* switch at 0.25 um: the fold clamps hold the pair's drains low in power-down
+xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmt cs VBP nt VDDA sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
 * input pair, ABBA halves in their own n-well on cs
@@ -138,19 +139,60 @@ xgqc qa C2 hb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 p
 xgqb qb C2B hb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgqd qb C2 ha VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power-down clamps
+* power-down clamps, every gate node of the core to its off rail
+xofa fa PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xofb fb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoga ga PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xogb gb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoena ena PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoenb enb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoba ba PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xobb bb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xovn vrn PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vrp goes low: held at VDDA, the lvt follower below it leaks 0.56 uA at ff_hot
+xovp vrp PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pmos clamps at 0.5 um, since at 0.15 um each would leak about 90 nA into its node at ff_hot
+xopa pa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xopb pb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoepa epa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoepb epb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoqa qa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoqb qb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimates
 cwfa fa VSSA 30f
 cwfb fb VSSA 30f
+cwsa sa VSSA 20f
+cwsb sb VSSA 20f
+cwga ga VSSA 15f
+cwgb gb VSSA 15f
 cwpa pa VSSA 20f
 cwpb pb VSSA 20f
+cwta ta VSSA 20f
+cwtb tb VSSA 20f
+cwha ha VSSA 15f
+cwhb hb VSSA 15f
+cwcs cs VSSA 40f
 cwon OUTN VSSA 30f
 cwop OUTP VSSA 30f
 cwin INP VSSA 20f
+cwvrn vrn VSSA 20f
+cwvrp vrp VSSA 20f
+cwba ba VSSA 10f
+cwbb bb VSSA 10f
+cwqa qa VSSA 10f
+cwqb qb VSSA 10f
+cwena ena VSSA 5f
+cwenb enb VSSA 5f
+cwepa epa VSSA 5f
+cwepb epb VSSA 5f
+cwdna dna VSSA 5f
+cwdnb dnb VSSA 5f
+cwdpa dpa VSSA 5f
+cwdpb dpb VSSA 5f
+cwtna tna VSSA 5f
+cwtnb tnb VSSA 5f
+cwtpa tpa VSSA 5f
+cwtpb tpb VSSA 5f
 
 .ends
