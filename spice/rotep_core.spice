@@ -73,7 +73,7 @@ xvwp vwp PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* NMOS boosters, PMOS pair against vrn (1 uA) and a common-source second stage (1.5 uA)
+* NMOS boosters, PMOS pair against vrn (2 uA) and a common-source second stage (1 uA)
 xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -81,7 +81,7 @@ xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 
 xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzna zna ena VSSA sky130_fd_pr__res_high_po w=0.35 l=60
@@ -92,7 +92,7 @@ xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 
 xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbznb znb enb VSSA sky130_fd_pr__res_high_po w=0.35 l=60
@@ -103,26 +103,26 @@ xgnc ba C1 gb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 p
 xgnb bb C1B gb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgnd bb C1 ga VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS boosters, NMOS pair against vrp (1 uA) and a common-source second stage (1.5 uA)
+* PMOS boosters, NMOS pair against vrp (0.5 uA) and a common-source second stage (1 uA)
 xbupa upa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtpa tpa VBN upa VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbtpa tpa VBN upa VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xbipa dpa pa tpa VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrpa epa vrp tpa VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdpa dpa dpa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbmpa epa dpa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbopa qa epa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblpa qa VBN wlpa VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xblpa qa VBN wlpa VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwlpa wlpa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcpa qa zpa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzpa zpa epa VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 xbupb upb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtpb tpb VBN upb VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbtpb tpb VBN upb VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xbipb dpb pb tpb VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrpb epb vrp tpb VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdpb dpb dpb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbmpb epb dpb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbopb qb epb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblpb qb VBN wlpb VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xblpb qb VBN wlpb VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwlpb wlpb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcpb qb zpb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzpb zpb epb VSSA sky130_fd_pr__res_high_po w=0.35 l=60
