@@ -1,8 +1,7 @@
 * rotep_core: folded gm stage with CH1, CH2 and regulated-cascode boosters
 * branch a is the INP side, its NMOS and PMOS cascodes drive OUTN
-* stack at tt: sink 0.2 V over its resistor, fold node 0.14 V above it (set by vrn),
-* output common mode 0.85 V, PMOS source node 0.2 V below VDDA less the source
-* resistor (set by vrp), 0.1 V over the PMOS source resistor
+* stack at tt: sink 0.21 V over its resistor, fold node 0.37 V (vrn), output common
+* mode 0.89 V, PMOS source node 1.43 V (vrp), 0.09 V over the PMOS source resistor
 
 .subckt rotep_core VDDA VSSA INP INN OUTP OUTN C1 C1B C2 C2B PDX PDB VBP VBN VBNS VCMFB
 
