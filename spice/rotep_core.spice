@@ -6,7 +6,7 @@
 .subckt rotep_core VDDA VSSA INP INN OUTP OUTN C1 C1B C2 C2B PDX PDB VBP VBN VBNS VCMFB
 
 * tail, 18x the bias branch (72 uA), so gm stays above 500 uS at ss_cold
-* switch at 0.25 um: the fold clamps hold the pair's drains low in power-down
+* switch at 0.25 um, because the fold clamps hold the pair's drains low in power-down
 xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmt cs VBP nt VDDA sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
@@ -26,7 +26,7 @@ xrsb rsb wsb VSSA sky130_fd_pr__res_high_po w=1 l=12.81
 xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * 0.25 uA into each fold node, so the PMOS sources need less than the CMFB's fixed
-* replica share and the output common mode sits about 17 mV higher
+* replica share and the output common mode sits about 25 mV higher at ss_hot
 xiwa iwa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xifa fa VBP iwa VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xiwb iwb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,8 +60,8 @@ xk2d pb C2 ta VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 p
 xmqa OUTN ha ta ta sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* fold node reference, VBNS less an lvt VGS: tracks the sink's resistor drop and VDSAT
-* at every corner, 0.2 uA
+* fold node reference, VBNS less an lvt VGS, which tracks the sink's resistor drop and
+* VDSAT at every corner (0.2 uA)
 xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xvsn vrn VBN vwn VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvwn vwn PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,6 +73,8 @@ xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 p
 xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NMOS boosters, PMOS pair against vrn (2 uA) and a common-source second stage (1 uA)
+* mirror 1/6 in strong inversion, so it adds little to the booster's noise
+* 60 kOhm in series with each Miller cap moves its zero into the left half-plane
 xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -127,8 +129,8 @@ xbcpb qb zpb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzpb zpb epb VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 
 * PMOS booster gate switches, chopped with CH2
-* transmission gates: the cascode gates sit 0.74 V (ss_cold) to 1.4 V (ff_hot) above VSSA,
-* where either device alone turns weak
+* transmission gates, since the cascode gates sit 0.74 V (ss_cold) to 1.4 V (ff_hot)
+* above VSSA, where either device alone turns weak
 xgpa qa C2 ha VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpc qa C2B hb VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgpb qb C2 hb VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -148,7 +150,7 @@ xoenb enb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 xoba ba PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xobb bb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xovn vrn PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vrp goes low: held at VDDA, the lvt follower below it leaks 0.56 uA at ff_hot
+* vrp goes low, because at VDDA the lvt follower below it would leak 0.56 uA at ff_hot
 xovp vrp PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pmos clamps at 0.5 um, since at 0.15 um each would leak about 90 nA into its node at ff_hot
 xopa pa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
