@@ -4,9 +4,9 @@ rotep supply current while converting
 .include harness.spice
 xetf heat_b etfp etfn rotep_etf vheat={vddd}
 
-* 16 drive periods of conversion, from two periods after the reset is released
-.param period={72/6.12e6} measure_from={0.5u+11*period} measure_to={0.5u+27*period}
-.tran 10n 320u 0 327n
+* 16 drive periods of conversion, from two periods after the 3-period reset is released
+.param period={72/6.12e6} measure_from={0.5u+5*period} measure_to={0.5u+21*period}
+.tran 10n 254u 0 327n
 .meas tran isupply avg i(vsupply) from={measure_from} to={measure_to}
 .meas tran idd_ua param='-isupply*1e6'
 .end
