@@ -28,8 +28,8 @@ cc1 c1 0 100f
 cc1b c1b 0 100f
 cc2 c2 0 100f
 cc2b c2b 0 100f
-cpdx pdx 0 50f
-cpdb pdb 0 50f
+cpdx pdx 0 250f
+cpdb pdb 0 250f
 crst rst 0 50f
 crstb rstb 0 50f
 cts ts 0 30f
@@ -60,27 +60,27 @@ cck ck 0 10f
 .meas tran c2_delay_ns param='max(max(c2_rise, c2b_fall) - chp_rise, max(c2_fall, c2b_rise) - chp_fall) * 1e9'
 .meas tran c1_edge_ns param='(c1_rise + c1_fall + c1b_fall + c1b_rise - 2 * (chp_rise + chp_fall)) / 4 * 1e9'
 
-* power-down, reset, test select and test square wave
+* power-down, reset, test select and test square wave: delay only, since their edges need not match
 .meas tran pdx_fall when v(pdx)={vdd/2} fall=1
 .meas tran pdb_rise when v(pdb)={vdd/2} rise=1
 .meas tran pdx_rise when v(pdx)={vdd/2} rise=1
 .meas tran pdb_fall when v(pdb)={vdd/2} fall=1
-.meas tran pd_skew_ps param='max(abs(pdx_fall - pdb_rise), abs(pdx_rise - pdb_fall)) * 1e12'
+.meas tran pd_fall when v(pd)={vdd/2} fall=1
+.meas tran pd_rise when v(pd)={vdd/2} rise=1
+.meas tran pd_delay_ns param='max(max(pdx_fall, pdb_rise) - pd_fall, max(pdx_rise, pdb_fall) - pd_rise) * 1e9'
 .meas tran rst_rise when v(rst)={vdd/2} rise=1
 .meas tran rstb_fall when v(rstb)={vdd/2} fall=1
 .meas tran rst_fall when v(rst)={vdd/2} fall=1
 .meas tran rstb_rise when v(rstb)={vdd/2} rise=1
-.meas tran rst_skew_ps param='max(abs(rst_rise - rstb_fall), abs(rst_fall - rstb_rise)) * 1e12'
+.meas tran rst_delay_ns param='max(max(rst_rise, rstb_fall) - chp_rise, max(rst_fall, rstb_rise) - chp_fall) * 1e9'
 .meas tran ts_rise when v(ts)={vdd/2} rise=1
 .meas tran tsb_fall when v(tsb)={vdd/2} fall=1
 .meas tran ts_fall when v(ts)={vdd/2} fall=1
 .meas tran tsb_rise when v(tsb)={vdd/2} rise=1
-.meas tran ts_skew_ps param='max(abs(ts_rise - tsb_fall), abs(ts_fall - tsb_rise)) * 1e12'
 .meas tran sq_rise when v(sq)={vdd/2} rise=1
 .meas tran sqb_fall when v(sqb)={vdd/2} fall=1
 .meas tran sq_fall when v(sq)={vdd/2} fall=1
 .meas tran sqb_rise when v(sqb)={vdd/2} rise=1
-.meas tran sq_skew_ps param='max(abs(sq_rise - sqb_fall), abs(sq_fall - sqb_rise)) * 1e12'
 .meas tran sq_delay_ns param='max(max(sq_rise, sqb_fall) - chp_rise, max(sq_fall, sqb_rise) - chp_fall) * 1e9'
 .meas tran ck_rise when v(ck)={vdd/2} rise=1
 .meas tran ck_fall when v(ck)={vdd/2} fall=1

@@ -3,20 +3,28 @@
 + SQB
 
 * chopper phases, sized for 0.1 pF of switch gates and route on each output
-xc1 VDDA VSSA CHP C1 C1B rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.84 wp2=2 wn3=2 wp3=5 wn4=6 wp4=15
-xc2 VDDA VSSA CH2P C2 C2B rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.84 wp2=2 wn3=2 wp3=5 wn4=6 wp4=15
+xc1 VDDA VSSA CHP C1 C1B rotep_drivers_pair
+xc2 VDDA VSSA CH2P C2 C2B rotep_drivers_pair
 
-* power-down and integrator reset, about 50 fF each
-xpd VDDA VSSA PD PDX PDB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.84 wp3=2 wn4=2 wp4=5
-xrst VDDA VSSA INTRST RST RSTB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.84 wp3=2 wn4=2 wp4=5
+* power-down, about 0.25 pF of switch gates on each of PDX and PDB
+xpd1 VDDA VSSA PD pdn rotep_drivers_inv wn=0.42 wp=1
+xpd2 VDDA VSSA pdn PDX rotep_drivers_inv wn=1.5 wp=4
+xpd3 VDDA VSSA PDX PDB rotep_drivers_inv wn=1.5 wp=4
+
+* integrator reset, about 50 fF
+xrst1 VDDA VSSA INTRST rstn rotep_drivers_inv wn=0.42 wp=1
+xrst2 VDDA VSSA rstn RST rotep_drivers_inv wn=0.84 wp=2
+xrst3 VDDA VSSA RST RSTB rotep_drivers_inv wn=0.84 wp=2
 
 * test mode is forced off in power-down, so that the divider draws nothing
 xtselinv VDDA VSSA TSEL tselb rotep_drivers_inv wn=0.42 wp=1
 xtsgate VDDA VSSA PD tselb testmode rotep_drivers_nor wn=0.42 wp=2
-xts VDDA VSSA testmode TS TSB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.84 wp3=2 wn4=2 wp4=5
+xts1 VDDA VSSA testmode TSB rotep_drivers_inv wn=0.84 wp=2
+xts2 VDDA VSSA TSB TS rotep_drivers_inv wn=0.42 wp=1
 
 * test square wave, small loads
-xsq VDDA VSSA TSQ SQ SQB rotep_drivers_pair wn1=0.42 wp1=1 wn2=0.42 wp2=1 wn3=0.42 wp3=1 wn4=0.84 wp4=2
+xsq1 VDDA VSSA TSQ SQB rotep_drivers_inv wn=0.84 wp=2
+xsq2 VDDA VSSA SQB SQ rotep_drivers_inv wn=0.42 wp=1
 
 * comparator strobe
 xck1 VDDA VSSA CMPCLK ckb rotep_drivers_inv wn=0.42 wp=1
@@ -38,23 +46,22 @@ cwiresq SQ VSSA 3f
 cwiresqb SQB VSSA 3f
 .ends rotep_drivers
 
-* true output after four inverters; the complement passes a transmission gate in place of the first
-* inverter, so both paths have four stages, and cross-coupled pairs after the second and third stages
-* pull the two edges together
-.subckt rotep_drivers_pair VDDA VSSA IN TRUE COMPLEMENT params: wn1=0.42 wp1=1 wn2=0.84 wp2=2 wn3=2 wp3=5
-+ wn4=6 wp4=15
-xtrue1 VDDA VSSA IN true1 rotep_drivers_inv wn={wn1} wp={wp1}
-xtrue2 VDDA VSSA true1 true2 rotep_drivers_inv wn={wn2} wp={wp2}
-xtrue3 VDDA VSSA true2 true3 rotep_drivers_inv wn={wn3} wp={wp3}
-xtrue4 VDDA VSSA true3 TRUE rotep_drivers_inv wn={wn4} wp={wp4}
-xcomp1 VDDA VSSA IN comp1 rotep_drivers_pass wn={2*wn1} wp={2*wp1}
+* complement after three inverters; the true output passes a transmission gate in place of the first
+* inverter, so both paths have three stages, and cross-coupled pairs after the first and second
+* stages pull the two edges together. The gate and tie sizes were swept for the least skew over
+* the four corners: the gate at 1.5 times the first inverter and the second tie at twice it.
+.subckt rotep_drivers_pair VDDA VSSA IN TRUE COMPLEMENT params: wn1=0.6 wp1=1.5 wn2=1.5 wp2=3.75 wn3=6
++ wp3=15
+xcomp1 VDDA VSSA IN comp1 rotep_drivers_inv wn={wn1} wp={wp1}
 xcomp2 VDDA VSSA comp1 comp2 rotep_drivers_inv wn={wn2} wp={wp2}
-xcomp3 VDDA VSSA comp2 comp3 rotep_drivers_inv wn={wn3} wp={wp3}
-xcomp4 VDDA VSSA comp3 COMPLEMENT rotep_drivers_inv wn={wn4} wp={wp4}
-xtie2 VDDA VSSA true2 comp2 rotep_drivers_inv wn={wn1} wp={wp1}
-xtie2b VDDA VSSA comp2 true2 rotep_drivers_inv wn={wn1} wp={wp1}
-xtie3 VDDA VSSA true3 comp3 rotep_drivers_inv wn={wn2} wp={wp2}
-xtie3b VDDA VSSA comp3 true3 rotep_drivers_inv wn={wn2} wp={wp2}
+xcomp3 VDDA VSSA comp2 COMPLEMENT rotep_drivers_inv wn={wn3} wp={wp3}
+xtrue1 VDDA VSSA IN true1 rotep_drivers_pass wn={1.5*wn1} wp={1.5*wp1}
+xtrue2 VDDA VSSA true1 true2 rotep_drivers_inv wn={wn2} wp={wp2}
+xtrue3 VDDA VSSA true2 TRUE rotep_drivers_inv wn={wn3} wp={wp3}
+xtie1 VDDA VSSA true1 comp1 rotep_drivers_inv wn={wn1} wp={wp1}
+xtie1b VDDA VSSA comp1 true1 rotep_drivers_inv wn={wn1} wp={wp1}
+xtie2 VDDA VSSA true2 comp2 rotep_drivers_inv wn={2*wn1} wp={2*wp1}
+xtie2b VDDA VSSA comp2 true2 rotep_drivers_inv wn={2*wn1} wp={2*wp1}
 .ends rotep_drivers_pair
 
 * pmos at 0.25 um, because at 0.15 um it leaks 0.2 uA/um at ff and 125 C
