@@ -3,7 +3,8 @@
 .subckt rotep_cmfb VDDA VSSA OUTP OUTN PDX PDB VBP VBN VCMFB
 
 * reference at 0.47 VDDA
-xwd wd PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch at 0.5 um, because at 0.15 um it leaked 0.15 uA into the divider at ff and 125 C
+xwd wd PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=640
 xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=567
 
@@ -42,6 +43,14 @@ xpu VCMFB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * common-mode loop compensation, 2 pF a side
 xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* power-down levels: outputs and sense node high, where the core's leakage takes them anyway,
+* reference follower and amplifier tail low, so that no follower or amplifier device conducts
+xhp OUTP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhn OUTN PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhs cms PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlr sr PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xle es PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimates
 cwv VCMFB VSSA 30f
