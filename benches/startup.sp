@@ -27,28 +27,53 @@ xint vdda 0 outp outn rst rstb rotep_integrator
 cinp outp 0 0.1p
 cinn outn 0 0.1p
 
-.save v(ramp_value) vmbias#branch @m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+* reference copy on a steady supply, enabled from its operating point
+vddref vddaref 0 {vdd}
+vmbiasref vddaref vddbiasref 0
+xbiasref vddbiasref 0 0 vddaref vcmiref vbpref vbnref vbnsref rotep_bias
+xcoreref vddaref 0 inpref vcmiref outpref outnref vddaref 0 vddaref 0 0 vddaref vbpref vbnref vbnsref
++ vcmfbref rotep_core
+xcmfbref vddaref 0 outpref outnref 0 vddaref vbpref vbnref vcmfbref rotep_cmfb
+xintref vddaref 0 outpref outnref vddaref 0 rotep_integrator
+rsref vcmiref inpref 15k
+cinpref outpref 0 0.1p
+cinnref outnref 0 0.1p
 
+.save v(ramp_value) vmbias#branch vmbiasref#branch v(outp) v(outn) v(outpref) v(outnref)
++ @m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcoreref.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* the supply starts at zero, so the operating point leaves the ramped copy unpowered
+* and the reference at its enabled operating point
 .control
-* settling is the last time either current leaves a 1% band around its final value
 op
 let ramp_end = v(ramp_value)
 let stop = ramp_end + 200e-6
 set ramp_end = "$&ramp_end"
 set stop = "$&stop"
-tran 10n $stop 0 0.5u uic
+tran 10n $stop 0 0.5u
 let tail = abs(@m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
+let tail_ref = abs(@m.xcoreref.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
 let bias = abs(vmbias#branch)
+let bias_ref = abs(vmbiasref#branch)
+let cm_error = (v(outp) + v(outn) - v(outpref) - v(outnref)) / 2
 let n = length(time) - 1
-let tail_final = tail[n]
-let bias_final = bias[n]
-let outside = (abs(tail / tail_final - 1) gt 0.01) or (abs(bias / bias_final - 1) gt 0.01)
+
+* settled is within 1% of the reference currents
+let outside = (abs(tail / tail_ref - 1) gt 0.01) or (abs(bias / bias_ref - 1) gt 0.01)
 let last_out = vecmax(time * outside)
 let settle = (last_out - $ramp_end) / 1e-6
 if settle < 0
   let settle = 0
 end
-print tail_final bias_final
+
+* a run that ends away from the reference, in current or in common mode, fails
+let tail_ratio = tail[n] / tail_ref[n]
+let cm_error_mv = cm_error[n] * 1e3
+if outside[n] or (abs(cm_error_mv) > 10)
+  echo "not started at the end of the run"
+  let settle = 1000
+end
+print tail_ratio cm_error_mv
 echo "settle_us = $&settle"
 .endc
 .end

@@ -3,31 +3,54 @@ rotep wake-up from enable, whole readout
 .include etf.spice
 .include harness.spice
 xetf heat_b etfp etfn rotep_etf vheat={vddd}
-.param en_at=20u
+.param en_at=200u
 
-* integrator common mode through a 0.5 us filter, so that the few-ns spikes at chopper edges do not count
+* reference readout, enabled throughout on the same supply and controller phases
+xref vdda vssa etfpref etfnref 0 chp_a ch2p_a intrst_a cmpclk_a tsel_a tsq_a cmpref rotep_analog
+rrefetf etfpref etfnref 15k
+crefcmp cmpref 0 5f
+
+* integrator common modes through a 0.5 us filter, so that the few-ns spikes at chopper edges do not count
 bcm cmraw 0 v = (v(xdut.outp) + v(xdut.outn)) / 2
 rcm cmraw cmfiltered 500
 ccm cmfiltered 0 1n
+bcmref cmrefraw 0 v = (v(xref.outp) + v(xref.outn)) / 2
+rcmref cmrefraw cmreffiltered 500
+ccmref cmreffiltered 0 1n
 
-.save v(cmfiltered) @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(cmfiltered) v(cmreffiltered) v(xdut.inp) v(xdut.vcmi)
++ @m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
 
-* the controller holds the integrator in reset for 9 periods after enable (until about 126.5 us),
-* so the settled values are read at the end of the reset, before the first window moves the outputs
+* the readout sits in power-down for 200 us before enable, long enough at ff and 125 C for its
+* leakage-charged nodes to settle. The controller will hold the integrator in reset for three
+* periods after enable, so every value is read within 30 us of enable.
 .control
-tran 10n 125.03u 0 0.5u
-let wake = 20e-6
+tran 10n 230.03u 0 0.5u
+let wake = 200e-6
 let tail = abs(@m.xdut.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
-let cm = v(cmfiltered)
+let tail_ref = abs(@m.xref.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt[id])
+let cm_error = v(cmfiltered) - v(cmreffiltered)
 let n = length(time) - 1
-let tail_final = tail[n]
-let cm_final = cm[n]
-let tail_out = abs(tail / tail_final - 1) gt 0.01
-let cm_out = abs(cm - cm_final) gt 0.01
-let tail_us = (vecmax(time * tail_out) - wake) / 1e-6
-let cm_us = (vecmax(time * cm_out) - wake) / 1e-6
-print tail_final cm_final tail_us cm_us
-let wakeup = max(tail_us, cm_us)
+let after = time ge wake
+
+* lowest input after enable
+let input_low = min(v(xdut.inp), v(xdut.vcmi))
+let min_input = vecmin(input_low * after + 10 * (1 - after))
+
+* last time outside 1% of the reference tail or 10 mV of its common mode
+let tail_ratio = tail[n] / tail_ref[n]
+let cm_error_mv = cm_error[n] * 1e3
+let tail_out = abs(tail / tail_ref - 1) gt 0.01
+let cm_out = abs(cm_error) gt 0.01
+let tail_us = (vecmax(time * tail_out * after) - wake) / 1e-6
+let cm_us = (vecmax(time * cm_out * after) - wake) / 1e-6
+let wakeup = max(max(tail_us, cm_us), 0)
+if tail_out[n] or cm_out[n]
+  echo "not awake 30 us after enable"
+  let wakeup = 1000
+end
+print tail_ratio cm_error_mv tail_us cm_us
 echo "wakeup_us = $&wakeup"
+echo "min_input_v = $&min_input"
 .endc
 .end
