@@ -4,7 +4,7 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim typ corners testmode mismatch dr4 logic flow test pytest signoff pending clean
+.PHONY: all cosim typ corners testmode mismatch dr9 dr4 logic flow test pytest signoff pending clean
 
 all: cosim
 
@@ -32,6 +32,10 @@ testmode: cosim
 mismatch: cosim
 	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --out build/mismatch; status=$$?; \
 	$(PYTHON) -m rotep.sweep build/mismatch conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
+
+dr9: cosim
+	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --corner ss_cold --samples 1 --out build/dr9; status=$$?; \
+	$(PYTHON) -m rotep.sweep build/dr9 conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
 
 dr4: cosim
 	$(SIGNOFF) sim benches/sweeps/dr4.toml conv --out build/dr4; status=$$?; \

@@ -16,7 +16,7 @@ F_LOW = F_DRIVE / 32768
 
 CHOPPED = (
     "xin", "xin.*",
-    "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt",
+    "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt", "xcore.xrtail",
     "xcore.xms?", "xcore.xrs?", "xcore.xws?",
     "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",
     "xcore.xb*", "xcore.xi*", "xcore.xwl*", "xcore.xv*",

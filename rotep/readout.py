@@ -51,9 +51,7 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice", "",
              harness, f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
-             "* ETF with its thermopile noise, then the readout's own noise referred to the input",
-             *(noise or ["vreadoutnoise etf_out etfp 0"]),
-             "xetf heat_b etf_out etfn rotep_etf vheat={vddd}", "",
+             *(thermopile_at_rest() if test else etf_with_noise(noise)), "",
              f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
              ".meas tran done_time when v(done_b)={vddd/2} rise=1",
              ".meas tran done_last when v(done_b)={vddd/2} rise=last",
@@ -62,6 +60,18 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
              f".meas tran outn_peak max v(xdut.outn) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
              ".end", ""]
     return "\n".join(lines)
+
+
+def etf_with_noise(noise):
+    return ["* ETF with its thermopile noise, then the readout's own noise referred to the input",
+            *(noise or ["vreadoutnoise etf_out etfp 0"]),
+            "xetf heat_b etf_out etfn rotep_etf vheat={vddd}"]
+
+
+def thermopile_at_rest():
+    """Test mode stops the heater, so the ETF is its thermopile resistance alone; the bench ETF's
+    correlator would only add breakpoints."""
+    return ["* thermopile with the heater stopped", "rthermopile etfp etfn 15k"]
 
 
 def count(found, vddd, windows=SHORT_WINDOWS):

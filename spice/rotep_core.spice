@@ -8,7 +8,12 @@
 * tail, 18x the bias branch (72 uA), so gm stays above 500 uS at ss_cold
 * switch at 0.25 um, because the fold clamps hold the pair's drains low in power-down
 xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmt cs VBP nt VDDA sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* Tail gate through 0.3 us of RC. With VBP straight on the gate, the tail came on ahead of the
+* folding sinks at enable, lifted cs to VDDA, and the sinks then pulled it down by 1.5 V in 100 ns,
+* which dragged INP and VCMI 0.4 V below ground through the pair's gate capacitance.
+xrtail VBP vbpt VSSA sky130_fd_pr__res_high_po w=0.35 l=164
+xctail vbpt VDDA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xmt cs vbpt nt VDDA sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
 * input pair, ABBA halves in their own n-well on cs
 * 2 x 240/0.5 a side: gm 650 uS a side at tt, 526 uS at ss_cold
@@ -150,6 +155,9 @@ xoenb enb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 xoba ba PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xobb bb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xovn vrn PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The common source and its well go low too. Left to charge to VDDA, they fell by a volt
+* within 50 ns of enable and dragged INP, INN and VCMI 0.4 V below ground through the pair.
+xocs cs PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vrp goes low, because at VDDA the lvt follower below it would leak 0.56 uA at ff_hot
 xovp vrp PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pmos clamps at 0.5 um, since at 0.15 um each would leak about 90 nA into its node at ff_hot

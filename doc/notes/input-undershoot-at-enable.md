@@ -14,3 +14,5 @@ Three changes were simulated at ff_hot, none of which met the -0.1 V that the wa
 | NMOS from VDDA to VCMI, gate on VBN, 10/0.5 | -0.243 |
 
 None of them is kept. The undershoot must be removed where the charge comes from, either by keeping the pair's common source near its operating level in power-down or by letting the folding sinks turn on only after the tail, and both are in the core.
+
+A clamp that holds the common source at ground in power-down did not help on its own (-0.384 V at ff_hot and -0.403 V at tt in the wake-up bench), because at enable the tail still lifted it to VDDA before the sinks were on. The fix puts the tail's gate behind an RC of about 0.3 us (164 kOhm of res_high_po and a 2 pF MIM capacitor to VDDA), so the sinks come on first and the common source rises from ground to its operating level. Short wake-up runs with enable at 20 us then gave -0.009 V at tt and -0.013 V at ff_hot, with wake-up in 6.5 and 5.7 us. An RC of about 1 us gave the same minimum and a 12 us wake-up. The clamp stays, so the common source starts from a defined level.
