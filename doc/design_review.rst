@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. Nothing was simulated in either review; the covering runs came later. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-10 were found by running the first transistor-level readout. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - One 32768-period conversion carries 0.0192° rms of the ETF's Johnson noise, 0.25 °C at 3 sigma, so a noisy conversion cannot show the readout error.
      - high
      - The readout error comes from the model's noise-free conversion, and noise enters only the resolution.
-     - Not built yet: the model does not exist.
+     - Not built yet: the model does not exist. The open item stands in the pending list.
    * - DR4
      - At 125 °C the 128-sample budget did not close, and 15 kΩ at the input lags 0.46° per pF.
      - high
-     - 0.52° quantization, 1.20° noise and at most 0.25° systematic offset, so INP is held to 0.5 pF. The conv bench sizes the readout's noise from its own .noise estimate.
-     - The inputpole bench holds the lag at 85 kHz to 0.25° at every corner as a row of the project's configuration. The 20-seed conv run at ss_hot is not recorded yet.
+     - 1.18° quantization for two halves of 64, 1.20° noise and at most 0.25° systematic offset, so INP is held to 0.5 pF. The conv bench sizes the readout's noise from its own .noise estimate, with the integrator held at its operating point.
+     - The inputpole bench holds the lag at 85 kHz to 0.25° at every corner as a row of the project's configuration. `make dr4` runs conv at ss_hot over 20 noise seeds, and the README records its mean and sigma.
    * - DR5
      - The constant-gm pair falls to 414 uS at ss_hot, and flicker at 85 kHz needs device areas that load INP with about 3 pF.
      - high
@@ -40,13 +40,13 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - DR6
      - An ordinary NMOS follower in the CMFB leaves no output common-mode window at ss, 1.62 V, -40 °C.
      - high
-     - Low-threshold followers, and the full stack stated in the core's netlist.
-     - The headroom bench at ss_cold with ±0.25 V forced per side, as a row of the project's configuration. It reads -262 mV against 50 mV and stays open.
+     - Low-threshold followers, boosters that compare their node with a reference tracking the corner, and the full stack stated in the core's netlist.
+     - The headroom bench with ±0.25 V forced per side, as the saturation_margin row at every corner (60 to 86 mV).
    * - DR7
      - With TEST = 1 and LEN = 1 the decision inverts at period 16384 but the test square wave does not, so the loop runs away.
      - medium
-     - The test square wave inverts together with the decision.
-     - The controller's self-checking bench at CODE 12, 18 and 24 with LEN = 1. The model run over 32768 periods is not built yet.
+     - The test square wave inverts together with the decision and the heater at the second half.
+     - The controller's self-checking bench at CODE 12, 18 and 24 with LEN = 1, and the planted fault tsq_not_inverted. The model run over 32768 periods is not built yet.
    * - DR8
      - Unchopped noise was referred through (2/π)·gm, which reports a 13.4 nV/rtHz design as 16.6.
      - low
@@ -56,17 +56,17 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - A change of reference merges two low stretches of CH1, so the chopped-offset triangle is 0.22 V per uA, not 0.15.
      - low
      - The swing budget uses 0.22 V per uA.
-     - Not built yet: needs the ss_cold conv run with one mismatch sample.
+     - conv prints the integrator's peak on each side, and `make dr9` runs it at ss_cold with one mismatch sample. The README records the figure.
    * - DR10
      - The resolution row cannot be met with a square-wave CH1: the ETF's Johnson noise alone gives 0.0515 °C rms at 125 °C and 1 S/s.
      - low
      - Resolution is computed over 85000 periods, and the stretch row is printed as unmet.
      - Not built yet: the model does not exist.
    * - R2-1
-     - A 128-period conversion never reaches a chop inversion, so unchopped DC current is not cancelled there. At 125 °C, 5 nA moves the density from 0.390 to 0.305 and the decoded phase by about 9°, while the 0.25° offset budget allows only 0.13 nA.
+     - A 128-period conversion never reaches a chop inversion, so unchopped DC current is not cancelled there. At 125 °C each nA of DC current moves a single 128-window reading by 3.1°, and the offset bench's spread is about 0.8 nA sigma.
      - high
-     - Proposed: LEN = 0 becomes two 128-window halves of opposite polarity, each after its own integrator reset and ETF settling, whose counts are averaged. Not built yet.
-     - Still open. Over 10 mismatch samples the offset bench gives 0.87 nA sigma at ss_hot and 1.33 nA at ff_hot. By the plan's reference currents each nA moves a 128-period reading at 125 °C by about 1.8°, and by more here, because the capacitor sees half the differential signal current (see the note on the integrator ramp). A mismatched die can therefore miss the 2° row. The transistor rows run without mismatch and cannot show it, and a fixed-seed mismatch run of conv is not built yet.
+     - Every conversion runs two halves of opposite polarity, each after its own integrator reset. LEN = 0 runs two halves of 64 windows, so the conversion still decimates 128 samples, and LEN = 1 two halves of 16384.
+     - The controller's self-checking bench, including an unchopped-offset case that reads the same count with either sign of offset. The phase_error_mismatch row runs conv at ff_hot on two fixed-seed mismatch samples, and `make mismatch` runs 10 samples at ss_hot and ff_hot.
    * - R2-2
      - A radio that stops CLK as it drops EN would leave PD low and HEAT high, about 150 uA and 2 mW, because a clocked controller never sees EN fall.
      - high
@@ -80,5 +80,80 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R2-4
      - What the controller does after DONE or an abort with EN still high was undefined, and a CODE change in test mode was no abort, so a reading could mix two codes.
      - medium
-     - With EN high the controller starts a new conversion, with its 9-period reset, after every DONE or abort, and a CODE change in test mode aborts.
-     - The controller's self-checking bench covers aborts by EN, TEST, LEN and CODE, and the restart after DONE and after an abort.
+     - With EN high the controller starts a new conversion, with its first reset and the heater in normal polarity, after every DONE or abort, and a CODE change in test mode aborts.
+     - The controller's self-checking bench covers aborts by EN, TEST, LEN and CODE in either half and in either reset, and the restart after DONE and after an abort.
+   * - DR11
+     - With two halves of 128 windows and 9-period resets, the 21 transistor conversions of one sign-off run need 168 to 315 CPU-minutes.
+     - high
+     - Two halves of 64 windows, a 2-period reset between them, 2 mismatch samples in CI and more in a make target, and every period made cheaper.
+     - .ci/run measures the CPU time of the whole run, and the README states it with the number of cores.
+   * - DR12
+     - A figure over two halves of 128 windows would be a mean over 256 samples and pass a design whose 128-sample reading fails.
+     - medium
+     - Two halves of 64 windows decimate exactly 128 samples, and the figure is the decode of their total count.
+     - The conv bench refuses a run whose DONE does not come RESET_PERIODS + 64 + 2 + 64 periods after enable, within five clock ticks.
+   * - DR13
+     - The quantization error of the split was misstated.
+     - medium
+     - The budget carries 1.18° of quantization for two halves of 64, 1.20° of 3-sigma noise and at most 0.25° of systematic offset.
+     - `make dr4` records the mean and sigma over 20 noise seeds at ss_hot.
+   * - DR14
+     - Stale conversion lengths would let a bench stop before DONE and decode a kept measure.
+     - low
+     - Every table gives both halves, and DONE comes after the second.
+     - The conv bench takes RESET_PERIODS from the controller's source and refuses a run without exactly one DONE at the expected time (tests of rotep.readout).
+   * - DR15
+     - The integrator step per period was overstated.
+     - low
+     - 6.4 and 4.1 mV at 125 °C.
+     - The frontend bench's ramp rate.
+   * - R3-1
+     - A conversion took 8 to 10 CPU-minutes and a test-mode run 9 to 11.5, so CI took 281 CPU-minutes and would not finish on 2 cores.
+     - high
+     - The charge tolerance of the whole-readout runs is 1e-12 C, the drivers hold 74 transistors instead of 166, and test mode runs without the bench ETF, whose heater is stopped.
+     - The same conversion at tt decoded to the same count before and after (note on CPU time). .ci/run measures the whole run.
+   * - R3-2
+     - Under mismatch the .noise run of the conversion's noise estimate split the integrator outputs by 0.6 to 0.8 V, so the estimate read 1141 to 2679 nV/rtHz, and each sample drew another noise sequence.
+     - high
+     - A noiseless 1 TH inductor holds the integrator at zero differential for the operating point and is open at both noise frequencies. The input block is part of the noise bench, and every sample uses the nominal noise sequence.
+     - The input_noise row at every corner, and the phase_error_mismatch row.
+   * - R3-3
+     - The offset bench drove the choppers with ideal complementary pulses.
+     - low
+     - The offset bench drives CHP and CH2P through the drivers.
+     - The offset_current row at ss_hot and ff_hot over 10 samples.
+   * - R3-4
+     - At ss_cold the boosters pinned the PMOS source and folding nodes with their own gate voltages, which left 0.35 V too little for ±0.25 V a side (-262 mV of margin), and at ff_hot the sinks had 7 mV to spare without swing.
+     - high
+     - Two-stage boosters compare their node with a reference that tracks the corner, and 0.25 uA into each folding node centres the common mode (note on core headroom).
+     - The saturation_margin row at every corner.
+   * - R3-5
+     - The integrator's leak time constant was 4.8 ms at ff_hot against 10 ms.
+     - medium
+     - 59 to 67 dB of booster gain and 80/0.5 cascodes raise the differential output resistance to 6.4 GOhm at ff_hot.
+     - The leak bench as the integrator_leak row at every corner (236 ms at ff_hot).
+   * - R3-6
+     - In power-down the PMOS cascode gates sat at 2.17 V above a 1.98 V supply, several gates floated, and 151 nA flowed through the CMFB's reference switch at ff_hot.
+     - medium
+     - Every gate node of the core, the CMFB and the integrator has a power-down clamp, and the reference switch is 2/0.5.
+     - The powerdown bench reads two settled windows and fails when they differ (powerdown_current row at ff_hot).
+   * - R3-7
+     - At enable the tail lifted the pair's common source to VDDA before the sinks came on, and the sinks then pulled it down by 1.5 V in 100 ns, so VCMI and INP fell 0.4 V below ground at ff_hot.
+     - medium
+     - The tail's gate follows VBP through an RC of about 0.3 us, and the common source is held at ground in power-down (note on input undershoot).
+     - The wake-up bench prints the lowest voltage on INP and VCMI, held by the input_undershoot row at every corner.
+   * - R3-8
+     - With the start-up device left out, the wake-up and start-up benches still passed, because each judged its currents against its own final value.
+     - high
+     - Both benches judge the woken readout against a statically enabled copy in the same deck and print 1000 us when the end of the run lies outside the bands.
+     - The planted fault startup_device_missing, caught by the bias_startup row at tt and ss_cold.
+   * - R3-9
+     - The first window started 106 us after EN.
+     - low
+     - RESET_PERIODS is 3, because the bias settles within 2.2 us and the common mode within 4.2 us of enable at every corner, and the ETF needs one drive period after the heater starts.
+     - The wakeup_time row at every corner, read within 30 us of enable.
+   * - R3-10
+     - `make typ` ended in an error because the model_agreement row had no figure yet.
+     - low
+     - The target prints the decoded phase and its error from the run and fails only when the conversion printed none.
+     - `make typ TEMP=70` on a clean clone.
