@@ -20,7 +20,7 @@ build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
 # the model_agreement row has no figure until the model exists, so signoff's verdict is left to
 # make test here, and the target fails only when the conversion printed no phase
 typ: cosim
-	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --out build/typ
+	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --samples 0 --out build/typ
 	$(PYTHON) -m rotep.sweep build/typ conv phase_deg phase_error_deg
 
 corners: cosim
