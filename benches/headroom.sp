@@ -31,8 +31,8 @@ set devices = ( $devices m.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmpb.
 set devices = ( $devices m.xcore.xvfn.msky130_fd_pr__nfet_01v8_lvt m.xcore.xvsn.msky130_fd_pr__nfet_01v8 m.xcore.xvfp.msky130_fd_pr__pfet_01v8_lvt m.xcore.xvsp.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices m.xcore.xbtna.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbina.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbrna.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbdna.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbmna.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbona.msky130_fd_pr__nfet_01v8_lvt m.xcore.xblna.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices m.xcore.xbtnb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbinb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbrnb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbdnb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbmnb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbonb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xblnb.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.xcore.xbtpa.msky130_fd_pr__nfet_01v8 m.xcore.xbipa.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbrpa.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbdpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbopa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xblpa.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices m.xcore.xbtpb.msky130_fd_pr__nfet_01v8 m.xcore.xbipb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbrpb.msky130_fd_pr__nfet_01v8_lvt m.xcore.xbdpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbmpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbopb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xblpb.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcore.xbtpa.msky130_fd_pr__nfet_01v8 m.xcore.xbipa.msky130_fd_pr__nfet_01v8 m.xcore.xbrpa.msky130_fd_pr__nfet_01v8 m.xcore.xbdpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbopa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xblpa.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices m.xcore.xbtpb.msky130_fd_pr__nfet_01v8 m.xcore.xbipb.msky130_fd_pr__nfet_01v8 m.xcore.xbrpb.msky130_fd_pr__nfet_01v8 m.xcore.xbdpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbmpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xbopb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xblpb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcmfb.xfp.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfn.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfr.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices m.xcmfb.xip.msky130_fd_pr__nfet_01v8 m.xcmfb.xin.msky130_fd_pr__nfet_01v8 m.xcmfb.xir.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcmfb.xte.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xea.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xeb.msky130_fd_pr__pfet_01v8_lvt )

@@ -30,12 +30,12 @@ xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 p
 xrsb rsb wsb VSSA sky130_fd_pr__res_high_po w=1 l=12.81
 xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
-* 0.25 uA into each fold node, so the PMOS sources need less than the CMFB's fixed
+* 0.4 uA into each fold node, so the PMOS sources need less than the CMFB's fixed
 * replica share and the output common mode sits about 25 mV higher at ss_hot
 xiwa iwa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xifa fa VBP iwa VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xifa fa VBP iwa VDDA sky130_fd_pr__pfet_01v8_lvt w=0.53 l=2 nf=1 ad=0.15 as=0.15 pd=1.64 ps=1.64
 xiwb iwb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xifb fb VBP iwb VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xifb fb VBP iwb VDDA sky130_fd_pr__pfet_01v8_lvt w=0.53 l=2 nf=1 ad=0.15 as=0.15 pd=1.64 ps=1.64
 
 * CH1, C1 high is straight
 xk1a fa C1 sa VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,12 +62,12 @@ xk2c pa C2 tb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 p
 xk2d pb C2 ta VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascodes, each in its own n-well on its source to keep the gate off the rail at ss
-xmqa OUTN ha ta ta sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmqa OUTN ha ta ta sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * fold node reference, VBNS less an lvt VGS, which tracks the sink's resistor drop and
 * VDSAT at every corner (0.2 uA)
-xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2.3 l=1 nf=1 ad=0.67 as=0.67 pd=5.18 ps=5.18
 xvsn vrn VBN vwn VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvwn vwn PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -75,32 +75,33 @@ xvwn vwn PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * VCMFB would track the source better, but it ties both boosters into the common-mode loop
 xvwp vwp PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* NMOS boosters, PMOS pair against vrn (2 uA) and a common-source second stage (1 uA)
-* mirror 1/6 in strong inversion, so it adds little to the booster's noise
+* NMOS boosters, PMOS pair against vrn (3 uA) and a common-source second stage (1 uA)
+* mirror at 4.5/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
+* miller caps at 21 um square to hold the crossover, since the first stage runs 1.5x the current
 * 60 kOhm in series with each Miller cap moves its zero into the left half-plane
 xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbzna zna ena VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbznb znb enb VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 
 * NMOS booster gate switches, chopped with CH1
@@ -110,10 +111,11 @@ xgnb bb C1B gb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 
 xgnd bb C1 ga VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS boosters, NMOS pair against vrp (0.5 uA) and a common-source second stage (1 uA)
+* standard-Vt pair, so its source sits low enough under the lvt mirror at sf and -40 C
 xbupa upa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtpa tpa VBN upa VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xbipa dpa pa tpa VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbrpa epa vrp tpa VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbipa dpa pa tpa VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbrpa epa vrp tpa VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdpa dpa dpa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbmpa epa dpa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbopa qa epa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -123,8 +125,8 @@ xbcpa qa zpa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzpa zpa epa VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 xbupb upb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtpb tpb VBN upb VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xbipb dpb pb tpb VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbrpb epb vrp tpb VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbipb dpb pb tpb VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbrpb epb vrp tpb VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdpb dpb dpb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbmpb epb dpb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbopb qb epb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
