@@ -2,7 +2,7 @@
 
 ROTEP is the readout IP for an on-die electrothermal-filter (ETF) temperature sensor in a low-power SKY130 radio. It converts the phase of the ETF's thermopile signal into a count with a first-order phase-domain sigma-delta modulator, from -40 to 125 °C on one 1.62 to 1.98 V supply. The radio wakes it, reads a temperature and powers it down.
 
-A folded gm stage turns the thermopile voltage into current. The chopper CH1, placed at the cascode sources of the NMOS folding branch, multiplies that current by a square-wave reference delayed by 45° or 135° behind the heater drive, and a 40 pF MIM integrator sums the product. A StrongARM comparator decides the sign of the integrator once per 85 kHz drive period, its decision picks the next period's reference, and the controller decimates the bitstream with a sinc1 filter. CH2 chops the PMOS current sources, and four regulated-cascode boosters sense their own nodes ahead of the choppers. The technique follows van Vroonhoven and Makinwa, "An SOI thermal-diffusivity-based temperature sensor with ±0.6 °C (3σ) untrimmed inaccuracy from -70 °C to 225 °C", Sensors and Actuators A (2012), section 3.
+A folded gm stage turns the thermopile voltage into current. The chopper CH1, placed at the cascode sources of the NMOS folding branch, multiplies that current by a square-wave reference delayed by 45° or 135° behind the heater drive, and a 40 pF MIM integrator sums the product. A StrongARM comparator decides the sign of the integrator once per 85 kHz drive period, its decision picks the next period's reference, and the controller decimates the bitstream with a sinc1 filter. CH2 chops the PMOS current sources, and four two-stage regulated-cascode boosters hold their own nodes, sensed ahead of the choppers, at references that track the corner. Every conversion runs in two halves of opposite polarity, the second with the heater drive and the decision inverted, so unchopped DC current cancels in the total count. A conversion (LEN = 0) decimates 2 × 64 windows, each half after its own integrator reset, and DONE rises 133 drive periods (1.565 ms) after EN. The technique follows van Vroonhoven and Makinwa, "An SOI thermal-diffusivity-based temperature sensor with ±0.6 °C (3σ) untrimmed inaccuracy from -70 °C to 225 °C", Sensors and Actuators A (2012), section 3.
 
 ```
             +--------------------- rotep_analog (VDDA) ----------------------+
@@ -47,14 +47,14 @@ In that run a conversion took 8 to 10 CPU-minutes and a test-mode run 9 to 11.5,
 
 Two commands do all the set-up and the work:
 
-    make typ TEMP=70     # one conversion of the whole readout at tt and 70 °C
+    make typ TEMP=70     # one conversion of the whole readout at tt and 70 °C, printing the decoded phase and its error
     make test            # pytest, then signoff run on every configuration, then the open items
 
-`make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller.
+`make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (one mismatch sample at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, SKY130 under PDK_ROOT, Python 3 with the packages in requirements.txt, and the sign-off command `signoff`. Sign-off is decided by `signoff run`, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, SKY130 under PDK_ROOT, Python 3 with the packages in requirements.txt, GNU time, and the sign-off command `signoff`. Sign-off is decided by `signoff run`, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the tree
 
@@ -62,8 +62,8 @@ The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yos
 |---|---|
 | spice/ | one subcircuit a block, and rotep_analog, the top that only instantiates them |
 | rtl/ | the controller, its d_cosim wrapper and its timing constraints |
-| benches/ | ngspice benches, the bench ETF, the whole-readout harness, and the logic and flow scripts |
-| rotep/ | measurement code: decoders, noise split, ETF formulas, Fourier extraction, seeded noise, conversion runs |
+| benches/ | ngspice benches, the bench ETF, the whole-readout harness, the logic and flow scripts, and the sweep configurations in benches/sweeps |
+| rotep/ | measurement code: decoders, noise split, ETF formulas, Fourier extraction, seeded noise, conversion runs, sweep statistics |
 | tests/ | pytest tests, the controller's SystemVerilog benches, test inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the controller manual, the design review table and one note for each design failure met |
