@@ -34,7 +34,7 @@ mismatch: cosim
 	$(PYTHON) -m rotep.sweep build/mismatch conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
 
 dr9: cosim
-	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --corner ss_cold --samples 1 --out build/dr9; status=$$?; \
+	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --corner ss_cold --samples 2 --out build/dr9; status=$$?; \
 	$(PYTHON) -m rotep.sweep build/dr9 conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
 
 dr4: cosim

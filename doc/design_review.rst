@@ -56,7 +56,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - A change of reference merges two low stretches of CH1, so the chopped-offset triangle is 0.22 V per uA, not 0.15.
      - low
      - The swing budget uses 0.22 V per uA.
-     - conv prints the integrator's peak on each side, and `make dr9` runs it at ss_cold with one mismatch sample. The README records the figure.
+     - conv prints the integrator's peak on each side, and `make dr9` runs it at ss_cold on two mismatch samples. The README records the figures.
    * - DR10
      - The resolution row cannot be met with a square-wave CH1: the ETF's Johnson noise alone gives 0.0515 °C rms at 125 °C and 1 S/s.
      - low

@@ -50,7 +50,7 @@ Two commands do all the set-up and the work:
     make typ TEMP=70     # one conversion of the whole readout at tt and 70 °C, printing the decoded phase and its error
     make test            # pytest, then signoff run on every configuration, then the open items
 
-`make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (one mismatch sample at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
+`make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
 
 ## Tools
 
