@@ -36,7 +36,7 @@ set devices = ( $devices m.xcore.xbtpb.msky130_fd_pr__nfet_01v8 m.xcore.xbipb.ms
 set devices = ( $devices m.xcmfb.xfp.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfn.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfr.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices m.xcmfb.xip.msky130_fd_pr__nfet_01v8 m.xcmfb.xin.msky130_fd_pr__nfet_01v8 m.xcmfb.xir.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcmfb.xte.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xea.msky130_fd_pr__pfet_01v8_lvt m.xcmfb.xeb.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices m.xcmfb.xla.msky130_fd_pr__nfet_01v8 m.xcmfb.xlb.msky130_fd_pr__nfet_01v8 m.xcmfb.xmo.msky130_fd_pr__nfet_01v8 m.xcmfb.xfx.msky130_fd_pr__nfet_01v8 m.xcmfb.xmr.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices m.xcmfb.xla.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xlb.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xmo.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xfx.msky130_fd_pr__nfet_01v8 m.xcmfb.xmr.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmnk.msky130_fd_pr__nfet_01v8 m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmn1.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmns.msky130_fd_pr__nfet_01v8 m.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmnd.msky130_fd_pr__nfet_01v8 )
 
