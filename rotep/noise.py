@@ -14,8 +14,11 @@ import sys
 F_DRIVE = 85e3
 F_LOW = F_DRIVE / 32768
 
+# The bias and the CMFB reach the integrator only through the pair, the sinks and the PMOS
+# sources, all ahead of CH1 or CH2. Their noise is common mode on a nominal die, and under
+# mismatch it turns differential in those chopped devices, so it counts at f_drive.
 CHOPPED = (
-    "xin", "xin.*",
+    "xin", "xin.*", "xbias.*", "xcmfb.*",
     "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt", "xcore.xrtail",
     "xcore.xms?", "xcore.xrs?", "xcore.xws?",
     "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",

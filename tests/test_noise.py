@@ -62,7 +62,9 @@ def test_classification():
     assert noise.classify("xcore.xwlpa") == "chopped"
     assert noise.classify("xcore.xmqb") == "unchopped"
     assert noise.classify("xcore.xk1c") == "unchopped"
-    assert noise.classify("xcmfb.xfp") == "unchopped"
+    assert noise.classify("xcmfb.xfp") == "chopped"
+    assert noise.classify("xbias.xmn1") == "chopped"
+    assert noise.classify("xint.xrn") == "unchopped"
     assert noise.classify("rs") == "source"
 
 
