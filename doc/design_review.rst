@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-10 were found by running the first transistor-level readout. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - A conversion took 8 to 10 CPU-minutes and a test-mode run 9 to 11.5, so CI took 281 CPU-minutes and would not finish on 2 cores.
      - high
      - The charge tolerance of the whole-readout runs is 1e-12 C, the drivers hold 74 transistors instead of 166, and test mode runs without the bench ETF, whose heater is stopped.
-     - The same conversion at tt decoded to the same count before and after (note on CPU time). .ci/run measures the whole run.
+     - The same conversion at tt decoded to the same count before and after (note on CPU time). .ci/run measures the whole run: 139 CPU-minutes on 8 cores for commit 9aa6f75, against the plan's 120, so the item stays open.
    * - R3-2
      - Under mismatch the .noise run of the conversion's noise estimate split the integrator outputs by 0.6 to 0.8 V, so the estimate read 1141 to 2679 nV/rtHz, and each sample drew another noise sequence.
      - high
@@ -130,8 +130,8 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R3-5
      - The integrator's leak time constant was 4.8 ms at ff_hot against 10 ms.
      - medium
-     - 59 to 67 dB of booster gain and 80/0.5 cascodes raise the differential output resistance to 6.4 GOhm at ff_hot.
-     - The leak bench as the integrator_leak row at every corner (236 ms at ff_hot).
+     - 59 to 67 dB of booster gain and wider cascodes raise the differential output resistance by a factor of about 50.
+     - The leak bench as the integrator_leak row at every corner (324 ms at ff_hot).
    * - R3-6
      - In power-down the PMOS cascode gates sat at 2.17 V above a 1.98 V supply, several gates floated, and 151 nA flowed through the CMFB's reference switch at ff_hot.
      - medium
@@ -150,10 +150,20 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R3-9
      - The first window started 106 us after EN.
      - low
-     - RESET_PERIODS is 3, because the bias settles within 2.2 us and the common mode within 4.2 us of enable at every corner, and the ETF needs one drive period after the heater starts.
+     - RESET_PERIODS is 3, because the tail current settles within 5.6 us and the common mode within 7.3 us of enable at every corner, and the ETF needs one drive period after the heater starts.
      - The wakeup_time row at every corner, read within 30 us of enable.
    * - R3-10
      - `make typ` ended in an error because the model_agreement row had no figure yet.
      - low
      - The target prints the decoded phase and its error from the run and fails only when the conversion printed none.
      - `make typ TEMP=70` on a clean clone.
+   * - R3-11
+     - At fs, 1.62 V and 125 °C the NMOS boosters' mirror left their input pair in triode, the folding node settled 51 mV below its reference, and the saturation margin read -839 mV with 18.4 nV/rtHz of input noise. At ff, 1.62 V and 125 °C the CMFB amplifier's pair left saturation (-22 mV).
+     - medium
+     - Booster mirrors at lower overdrive, a standard-Vt PMOS booster pair, wider PMOS cascodes, and low-threshold loads in the CMFB amplifier (notes on booster headroom and on the CMFB amplifier at crossed corners).
+     - The headroom and noise benches at the crossed corners of benches/sweeps/crossed.toml. Still open and listed: -82 mV at fs, 1.62 V and 125 °C, and 11 mV at ff, 1.62 V and 125 °C.
+   * - R3-12
+     - Under mismatch the noise split counted the bias and CMFB noise at f_drive/32768, so the conversion's noise estimate read up to 44 nV/rtHz on a mismatch sample.
+     - medium
+     - The bias and the CMFB count with the chopped devices, because their noise reaches the integrator only through the pair, the sinks and the PMOS sources.
+     - Tests of rotep.noise, and the noise estimate printed by each conv sample.

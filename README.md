@@ -21,27 +21,44 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads), no part is drawn yet, and no figure comes from the model yet. The figures were made by the `signoff run signoff/rotep.toml` of `make test` on a clean clone of this tree. Noise figures are .noise estimates, because ngspice devices are silent in transient. Conversions run for 9 reset periods and 128 windows with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources.
+Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads). No part is drawn yet, and no figure comes from the model yet. The table was made by the `signoff run signoff/rotep.toml` of `make test` in a `.ci/run` on a clean clone of commit 9aa6f75, with an empty HOME. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Test mode runs without input noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 periods (deg) | ±2 | 0.80 | 0.14 | 0.74 | -0.11 | conv |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.14 / 0.80 / 0.74 | | | | conv |
-| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / 0.23 | 0.47 / 0.00 / 0.23 | 0.47 / 0.00 / -0.47 | testmode |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.37 | 9.27 | 11.35 | 11.39 | noise |
-| wake-up from EN (us) | ≤ 100 | 2.62 | 2.54 | 2.72 | 2.74 | wakeup |
-| analog supply current while converting (uA) | ≤ 400 | 126 | | | | supply |
-| power-down current (uA) | ≤ 1 | | | | 0.20 | powerdown |
-| CMFB phase margin (deg) | ≥ 45 | 78.0 | 79.6 | 79.0 | 76.2 | loops |
-| worst booster phase margin (deg) | ≥ 45 | 77.6 | 79.3 | 76.5 | 72.0 | loops |
-| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 0.28 / 0 | 0.59 / 0 | 0.57 / 0 | 0.29 / 0 | startup |
-| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | 2.65 | 4.00 | offset |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.17 | 0.15 | 0.18 | 0.19 | inputpole |
-| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | | -262 | | | headroom |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 1.59 | -0.97 | -0.11 | conv |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | conv |
+| decimated phase error, 2 mismatch samples (deg) | ±2 | | | | 0.74 / 0.74 | conv |
+| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / 1.41 / -0.47 | 0.47 / 0.00 / -0.47 | testmode |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.46 | 8.63 | 11.67 | 11.63 | noise |
+| wake-up from EN (us) | ≤ 100 | 6.5 | 7.3 | 7.3 | 5.7 | wakeup |
+| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.007 | -0.006 | -0.013 | wakeup |
+| analog supply current while converting (uA) | ≤ 400 | 131 | | | | supply |
+| power-down current (uA) | ≤ 1 | | | | 0.065 | powerdown |
+| CMFB phase margin (deg) | ≥ 45 | 78.3 | 79.5 | 79.3 | 75.8 | loops |
+| worst booster phase margin (deg) | ≥ 45 | 78.3 | 78.8 | 79.7 | 76.9 | loops |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 4.8 / 0 | 4.6 / 0 | 2.8 / 0 | startup |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | -1.99 to 1.51 | -2.77 to 2.00 | offset |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.165 | 0.153 | 0.163 | 0.149 | inputpole |
+| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 87.9 | 70.5 | 66.2 | 66.8 | headroom |
+| integrator leak time constant (ms) | ≥ 10 | 758 | 1130 | 618 | 324 | leak |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
-| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.358 / 0.117, 0 | | | | flow |
+| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 | | | | flow |
 
-In that run a conversion took 8 to 10 CPU-minutes and a test-mode run 9 to 11.5, against the plan's 6, and the spec check took 28 minutes on 8 cores. The saturation margin at ss_cold is not met, and the readout error, resolution and model agreement rows wait for the Python model. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The three planted faults (CMFB compensation slip, TSQ not inverted, start-up device missing) were each caught. The readout error, resolution and model agreement rows wait for the Python model, and everything that is not met or not built is listed in signoff/pending, which CI prints. Test mode at ss_hot reads two counts low at CODE 12 and 18, which is the quantization bound of two halves of 64 windows (one count of 0.70° a half) and leaves 0.12° of margin at CODE 12.
+
+Sweeps outside CI, each printed by its make target:
+
+| run | commit | result |
+|---|---|---|
+| `make mismatch`, 10 samples each at ss_hot and ff_hot | 3df18a1 | every sample within ±2°: mean -0.03°, sigma 0.83°, from -1.83° (ss_hot) to +0.74° |
+| `make dr9`, 2 samples at ss_cold | 3df18a1 | 0.86° on both, highest integrator output 0.79 V on either side |
+| `make dr4`, 20 noise seeds at ss_hot | e0eaa1d | mean -0.20°, sigma 0.55°, from -0.97° to +0.74° |
+
+The mismatch and DR9 runs were made before the noise split counted the bias and the CMFB with the chopped devices, so each sample carried a readout noise source sized from an estimate of up to 44 nV/rtHz instead of about 11.7. The DR4 run was made before the boosters and the CMFB loads were resized for the crossed corners.
+
+Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on commit 8a2a727 (headroom, loops, noise, leak, start-up, wake-up, input pole and the comparator, drivers and input block benches). Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). The boosters and the CMFB loads were then resized, and the headroom and noise benches were run again at the crossed corners. Only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open.
+
+That `.ci/run` took 19.8 minutes and 139.1 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, which leaves room for the 180 CPU-minutes that a 2-core machine can finish in 120 minutes. The plan's target of 120 CPU-minutes for this stage is not met. A conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4, against 5, and the open item stands in signoff/pending.
 
 ## Use
 

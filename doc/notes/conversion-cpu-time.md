@@ -7,3 +7,5 @@ Timepoint histograms of 60 us runs showed where the time goes. A quiet tick cost
 The edges were limited by the charge tolerance in the truncation-error test, not by the circuit. With chgtol raised from 1e-14 to 1e-12 C, an edge costs about 17 timepoints, rejected steps fell from 637 to 23 in 60 us, and iterations halved. Raising trtol from 7 to 20 changed nothing, and abstol 1e-10 saved 1%. The full conversion at tt and 27 °C then took 384 CPU-seconds against 786 and decoded to the same count (75 of 128), with the integrator peak 2 mV apart. The harness sets chgtol for every whole-readout bench.
 
 Removing the clock bridge would save another 14%, but the bridge keeps the controller from counting a clock edge twice after a rejected step (see the note on controller clock edges), so it stays.
+
+The drivers then went from 166 to 74 transistors, but the boosters on tracking references and the power-down clamps grew the core to 101, so the readout holds about 260. Two more options were tried on a 60 us run and on a full conversion at tt. With bypass=1 the conversion took a third less CPU but decoded one count lower (75 against 76), so it is not used. KLU took ten times the Newton iterations. The breakpoints of the clock bridge now cost 6% of the iterations. In the CI run of commit 9aa6f75, with eight runs in parallel on 8 cores, a conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4, and the whole run 139 CPU-minutes. Both are over the plan's 5 and 120, and stay open.
