@@ -411,6 +411,14 @@ module rotep_ctrl_tb;
     end
   endtask
 
+  // EN dropped for a few cycles with the clock running
+  task automatic drop_enable(int low_cycles, string label);
+    EN = 1'b0;
+    cycles(low_cycles);
+    EN = 1'b1;
+    expect_restart(label);
+  endtask
+
   // clock stopped, EN dropped
   task automatic drop_enable_stopped(string label);
     clock_run = 1'b0;
@@ -462,38 +470,23 @@ module rotep_ctrl_tb;
 
     // EN dropped in the first half, then in the first reset
     into_first_half(20);
-    EN = 1'b0;
-    cycles(50);
-    EN = 1'b1;
-    expect_restart("EN low in the first half");
+    drop_enable(50, "EN low in the first half");
     wait_edge(first_window - 100);
-    EN = 1'b0;
-    cycles(3);
-    EN = 1'b1;
-    expect_restart("EN low in the first reset");
+    drop_enable(3, "EN low in the first reset");
     wait_done(SHORT, "restart after EN low");
     expect_result(76, 80, "normal after EN low");
 
     // EN dropped in the middle reset, before and after the heater inverts
     into_middle(30);
-    EN = 1'b0;
-    cycles(5);
-    EN = 1'b1;
-    expect_restart("EN low in the middle reset, heater normal");
+    drop_enable(5, "EN low in the middle reset, heater normal");
     into_middle(100);
-    EN = 1'b0;
-    cycles(5);
-    EN = 1'b1;
-    expect_restart("EN low in the middle reset, heater inverted");
+    drop_enable(5, "EN low in the middle reset, heater inverted");
     wait_done(SHORT, "restart after EN low in the middle reset");
     expect_result(76, 80, "normal after EN low in the middle reset");
 
     // EN dropped in the second half
     into_second_half(30);
-    EN = 1'b0;
-    cycles(7);
-    EN = 1'b1;
-    expect_restart("EN low in the second half");
+    drop_enable(7, "EN low in the second half");
     wait_done(SHORT, "restart after EN low in the second half");
     expect_result(76, 80, "normal after EN low in the second half");
 
