@@ -58,7 +58,7 @@ The mismatch and DR9 runs were made before the noise split counted the bias and 
 
 Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on commit 8a2a727 (headroom, loops, noise, leak, start-up, wake-up, input pole and the comparator, drivers and input block benches). Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). The boosters and the CMFB loads were then resized, and the headroom and noise benches were run again at the crossed corners. Only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open.
 
-That `.ci/run` took 19.8 minutes and 139.1 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores. A second `.ci/run` on a clean clone of commit c1d567b, which changes only the controller bench's code layout and the documents, gave the same figures in 23.1 minutes and 159.7 CPU-minutes, with one conversion of `make typ` running beside it for its first minutes. Both stay under the 180 CPU-minutes that a 2-core machine can finish in 120 minutes. The plan's target of 120 CPU-minutes for this stage is not met. A conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4, against 5, and the open item stands in signoff/pending.
+That `.ci/run` took 19.8 minutes and 139.1 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores. A second `.ci/run` on a clean clone of commit c1d567b, which changes only the controller bench's code layout and the documents, gave the same figures in 23.1 minutes and 159.7 CPU-minutes, with one conversion of `make typ` running beside it for its first minutes. A third, on a clean clone of commit d80a293 with nothing beside it, gave the same figures in 24.8 minutes and 172.0 CPU-minutes. The CPU time of the same run thus varies from 139 to 172 CPU-minutes on this machine, under the 180 that a 2-core machine can finish in 120 minutes but with little margin. The plan's target of 120 CPU-minutes for this stage is not met. A conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4, against 5, and the open item stands in signoff/pending.
 
 ## Use
 
