@@ -4,9 +4,9 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim typ corners testmode mismatch dr9 dr4 logic flow test pytest signoff pending clean
+.PHONY: all cosim layout typ corners testmode mismatch dr9 dr4 logic flow test pytest signoff pending clean
 
-all: cosim
+all: cosim build/extracted/rotep_core_sim.spice
 
 cosim: build/rotep_cosim.so
 
@@ -19,25 +19,39 @@ build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
 
 # the model_agreement row has no figure until the model exists, so signoff's verdict is left to
 # make test here, and the target fails only when the conversion printed no phase
-typ: cosim
+build/layout/rotep_core.gds: layout/rotep_core.py
+	$(PYTHON) layout/rotep_core.py $@
+
+# the readout simulates the core from Magic's extraction with its fingers merged
+build/extracted/rotep_core.spice: build/layout/rotep_core.gds spice/rotep_core.spice
+	$(SIGNOFF) extract signoff/rotep_core.toml rotep_core
+
+build/extracted/rotep_core_sim.spice: build/extracted/rotep_core.spice spice/rotep_core.spice layout/reduce.py
+	$(PYTHON) layout/reduce.py build/extracted/rotep_core.spice spice/rotep_core.spice $@
+
+# the picture is committed for the documents
+layout:
+	$(PYTHON) layout/rotep_core.py build/layout/rotep_core.gds doc/rotep_core_layout.png
+
+typ: cosim build/extracted/rotep_core_sim.spice
 	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --samples 0 --out build/typ
 	$(PYTHON) -m rotep.sweep build/typ conv phase_deg phase_error_deg
 
-corners: cosim
+corners: cosim build/extracted/rotep_core_sim.spice
 	$(SIGNOFF) sim $(CONFIG) conv
 
-testmode: cosim
+testmode: cosim build/extracted/rotep_core_sim.spice
 	$(SIGNOFF) sim $(CONFIG) testmode --corner tt --at code=$(CODE)
 
-mismatch: cosim
+mismatch: cosim build/extracted/rotep_core_sim.spice
 	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --out build/mismatch; status=$$?; \
 	$(PYTHON) -m rotep.sweep build/mismatch conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
 
-dr9: cosim
+dr9: cosim build/extracted/rotep_core_sim.spice
 	$(SIGNOFF) sim benches/sweeps/mismatch.toml conv --corner ss_cold --samples 2 --out build/dr9; status=$$?; \
 	$(PYTHON) -m rotep.sweep build/dr9 conv phase_error_deg outp_peak_v outn_peak_v && exit $$status
 
-dr4: cosim
+dr4: cosim build/extracted/rotep_core_sim.spice
 	$(SIGNOFF) sim benches/sweeps/dr4.toml conv --out build/dr4; status=$$?; \
 	$(PYTHON) -m rotep.sweep build/dr4 conv phase_error_deg && exit $$status
 
@@ -47,12 +61,12 @@ logic:
 flow:
 	benches/flow.sh
 
-test: cosim pytest signoff pending
+test: cosim build/extracted/rotep_core_sim.spice pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim build/extracted/rotep_core_sim.spice
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config; \
 	done

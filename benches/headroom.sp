@@ -25,7 +25,8 @@ vswing outp outn 0.5
 
 .control
 * every device that must stay saturated; switches, clamps and the start-up are left out
-set devices = ( m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2b.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1b.msky130_fd_pr__pfet_01v8_lvt )
+* xm1b and xm2b share every net with xm1a and xm2a, and the drawn core has them as one device a side
+set devices = ( m.xcore.xmt.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt m.xcore.xm2a.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices m.xcore.xmsa.msky130_fd_pr__nfet_01v8 m.xcore.xmsb.msky130_fd_pr__nfet_01v8 m.xcore.xmna.msky130_fd_pr__nfet_01v8 m.xcore.xmnb.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmqa.msky130_fd_pr__pfet_01v8_lvt m.xcore.xmqb.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices m.xcore.xvfn.msky130_fd_pr__nfet_01v8_lvt m.xcore.xvsn.msky130_fd_pr__nfet_01v8 m.xcore.xvfp.msky130_fd_pr__pfet_01v8_lvt m.xcore.xvsp.msky130_fd_pr__pfet_01v8_lvt )

@@ -25,7 +25,8 @@ def noise_estimate(env, folder):
     deck = "\n".join([f"* noise estimate at {env['corner']}", f".include {env['header']}", f".include {env['netlist']}", *body])
     ngspice(deck, folder, "noise")
     try:
-        _, figure = noise.refer(noise.read_raw(Path(folder) / "noise_fdrive.raw"), noise.read_raw(Path(folder) / "noise_flow.raw"))
+        _, figure = noise.refer(noise.read_raw(Path(folder) / "noise_fdrive.raw"), noise.read_raw(Path(folder) / "noise_flow.raw"),
+                                noise.core_nets(env["netlist"]))
     except noise.NoiseError as error:
         raise RunError(f"noise estimate: {error}") from None
     return figure * 1e-9

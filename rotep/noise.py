@@ -9,6 +9,7 @@ source resistor stays out of the figure and is listed on its own.
 import fnmatch
 import math
 import os
+import re
 import sys
 
 F_DRIVE = 85e3
@@ -19,12 +20,16 @@ F_LOW = F_DRIVE / 32768
 # mismatch it turns differential in those chopped devices, so it counts at f_drive.
 CHOPPED = (
     "xin", "xin.*", "xbias.*", "xcmfb.*",
-    "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt", "xcore.xrtail",
-    "xcore.xms?", "xcore.xrs?", "xcore.xws?",
-    "xcore.xmp?", "xcore.xrp?", "xcore.xwp?",
+    "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt", "xcore.xrtail*",
+    "xcore.xms?", "xcore.xrs*", "xcore.xws?",
+    "xcore.xmp?", "xcore.xrp*", "xcore.xwp?",
     "xcore.xb*", "xcore.xi*", "xcore.xwl*", "xcore.xv*",
 )
 SOURCE = ("rs",)
+
+# In the core, a device that touches a node behind CH1 or CH2 is not chopped. The extracted
+# core has numbered devices, so it is sorted by these nets rather than by name.
+BEHIND_CHOPPERS = {"sa", "sb", "ta", "tb", "ga", "gb", "ha", "hb", "outp", "outn"}
 
 
 class NoiseError(Exception):
@@ -68,11 +73,14 @@ def read_raw(path):
 
 
 def device_of(element):
-    """Map a flattened ngspice element name to the instance drawn in the netlist."""
+    """Map a flattened ngspice element name to the instance drawn in its block.
+
+    A kit device that is itself a subcircuit (a resistor of fixed width) adds a level.
+    """
     parts = element.split(".")
     if len(parts) == 1:
         return element
-    return ".".join(parts[1:-1])
+    return ".".join(parts[1:3] if len(parts) > 3 else parts[1:-1])
 
 
 def device_noise(vectors):
@@ -102,9 +110,39 @@ def device_noise(vectors):
     return {device: math.sqrt(power) for device, power in totals.items()}
 
 
-def classify(device):
+def core_nets(path):
+    """{device: terminals} of the rotep_core subcircuit in a netlist, or None where it has none."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise NoiseError(f"cannot read {path}: {error}") from None
+    body = re.search(r"^\.subckt\s+rotep_core\b.*?$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not body:
+        return None
+    devices = {}
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "xXmM":
+            continue
+        model = next((k for k, field in enumerate(fields) if "sky130_fd_pr__" in field), None)
+        if model is None or model < 3:
+            raise NoiseError(f"{path}: cannot read the terminals of {line!r}")
+        devices[fields[0].lower()] = [net.lower() for net in fields[1:min(model, 4)]]
+    return devices
+
+
+def classify(device, core=None):
     if device in SOURCE:
         return "source"
+    if device.startswith("xcore."):
+        name = device[len("xcore."):]
+        if core is None:
+            if re.fullmatch(r"x\d+", name):
+                raise NoiseError(f"{device} is an extracted device; its class needs the netlist")
+        else:
+            if name not in core:
+                raise NoiseError(f"{device} is not in the core's netlist")
+            return "unchopped" if BEHIND_CHOPPERS & set(core[name]) else "chopped"
     if any(fnmatch.fnmatchcase(device, pattern) for pattern in CHOPPED):
         return "chopped"
     return "unchopped"
@@ -120,7 +158,7 @@ def gain(vectors):
     return vectors["onoise_spectrum"] / inoise
 
 
-def refer(high, low):
+def refer(high, low, core=None):
     """Input-referred noise of every device at both frequencies, and the figure.
 
     high and low are the raw vectors at f_drive and at f_drive/32768.
@@ -137,7 +175,7 @@ def refer(high, low):
     rows = []
     power = 0.0
     for device in sorted(noise_high):
-        kind = classify(device)
+        kind = classify(device, core)
         nv_high = noise_high[device] / gain_high * 1e9
         nv_low = noise_low[device] / gain_low * 1e9
         rows.append((device, kind, nv_high, nv_low))
@@ -171,7 +209,8 @@ def main(argv=None):
     try:
         high = read_raw(os.path.join(folder, "noise_fdrive.raw"))
         low = read_raw(os.path.join(folder, "noise_flow.raw"))
-        rows, figure = refer(high, low)
+        cells = os.path.join(folder, "cells.spice")
+        rows, figure = refer(high, low, core_nets(cells) if os.path.exists(cells) else None)
     except NoiseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

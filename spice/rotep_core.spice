@@ -11,7 +11,15 @@ xswt nt PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=1 ad=17.4 as=17.4 p
 * Tail gate through 0.3 us of RC. With VBP straight on the gate, the tail came on ahead of the
 * folding sinks at enable, lifted cs to VDDA, and the sinks then pulled it down by 1.5 V in 100 ns,
 * which dragged INP and VCMI 0.4 V below ground through the pair's gate capacitance.
-xrtail VBP vbpt VSSA sky130_fd_pr__res_high_po w=0.35 l=164
+* 164 kOhm, drawn as eight straight 19.655 um segments
+xrtail1 VBP jt1 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail2 jt1 jt2 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail3 jt2 jt3 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail4 jt3 jt4 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail5 jt4 jt5 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail6 jt5 jt6 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail7 jt6 jt7 VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
+xrtail8 jt7 vbpt VSSA sky130_fd_pr__res_high_po w=0.35 l=19.655
 xctail vbpt VDDA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xmt cs vbpt nt VDDA sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
@@ -24,10 +32,14 @@ xm1b fa INP cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 p
 
 * folding sinks, 11x the bias replica (44 uA over 4.5 kOhm, 0.2 V), large area against flicker
 xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 pd=352.58 ps=352.58
-xrsa rsa wsa VSSA sky130_fd_pr__res_high_po w=1 l=12.81
+* each sink resistor is two 5.82 um segments, interdigitated ABBA with the other side's; every
+* segment carries its own head, so the two are 1.0 um shorter in all than one straight resistor
+xrsa1 rsa jsa1 VSSA sky130_fd_pr__res_high_po w=1 l=5.82
+xrsa2 jsa1 wsa VSSA sky130_fd_pr__res_high_po w=1 l=5.82
 xwsa wsa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 pd=352.58 ps=352.58
-xrsb rsb wsb VSSA sky130_fd_pr__res_high_po w=1 l=12.81
+xrsb1 rsb jsb1 VSSA sky130_fd_pr__res_high_po w=1 l=5.82
+xrsb2 jsb1 wsb VSSA sky130_fd_pr__res_high_po w=1 l=5.82
 xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * 0.4 uA into each fold node, so the PMOS sources need less than the CMFB's fixed
@@ -49,10 +61,13 @@ xmnb OUTP gb sb VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=
 
 * PMOS sources, 8 uA over 12.5 kOhm (0.1 V), gates from the CMFB
 xwpa wpa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrpa wpa rpa VSSA sky130_fd_pr__res_high_po w=1 l=37.3
+* two 18.065 um segments, ABBA with side b
+xrpa1 wpa jpa1 VSSA sky130_fd_pr__res_high_po w=1 l=18.065
+xrpa2 jpa1 rpa VSSA sky130_fd_pr__res_high_po w=1 l=18.065
 xmpa pa VCMFB rpa VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xwpb wpb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrpb wpb rpb VSSA sky130_fd_pr__res_high_po w=1 l=37.3
+xrpb1 wpb jpb1 VSSA sky130_fd_pr__res_high_po w=1 l=18.065
+xrpb2 jpb1 rpb VSSA sky130_fd_pr__res_high_po w=1 l=18.065
 xmpb pb VCMFB rpb VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * CH2, C2 high is straight
@@ -80,7 +95,8 @@ xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32
 * NMOS boosters, PMOS pair against vrn (3 uA) and a common-source second stage (1 uA)
 * mirror at 4.5/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
 * miller caps at 21 um square to hold the crossover, since the first stage runs 1.5x the current
-* 60 kOhm in series with each Miller cap moves its zero into the left half-plane
+* 60 kOhm (four 14.275 um segments) in series with each Miller cap moves its zero into the
+* left half-plane
 xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -91,7 +107,10 @@ xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48
 xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xbzna zna ena VSSA sky130_fd_pr__res_high_po w=0.35 l=60
+xbzna1 zna jzna1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzna2 jzna1 jzna2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzna3 jzna2 jzna3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzna4 jzna3 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -102,7 +121,10 @@ xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48
 xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xbznb znb enb VSSA sky130_fd_pr__res_high_po w=0.35 l=60
+xbznb1 znb jznb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbznb2 jznb1 jznb2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbznb3 jznb2 jznb3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbznb4 jznb3 enb VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 
 * NMOS booster gate switches, chopped with CH1
 xgna ba C1B ga VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -122,7 +144,10 @@ xbopa qa epa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48
 xblpa qa VBN wlpa VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwlpa wlpa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcpa qa zpa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xbzpa zpa epa VSSA sky130_fd_pr__res_high_po w=0.35 l=60
+xbzpa1 zpa jzpa1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpa2 jzpa1 jzpa2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpa3 jzpa2 jzpa3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpa4 jzpa3 epa VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbupb upb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtpb tpb VBN upb VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xbipb dpb pb tpb VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -133,7 +158,10 @@ xbopb qb epb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48
 xblpb qb VBN wlpb VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwlpb wlpb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcpb qb zpb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xbzpb zpb epb VSSA sky130_fd_pr__res_high_po w=0.35 l=60
+xbzpb1 zpb jzpb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpb2 jzpb1 jzpb2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpb3 jzpb2 jzpb3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpb4 jzpb3 epb VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 
 * PMOS booster gate switches, chopped with CH2
 * transmission gates, since the cascode gates sit 0.74 V (ss_cold) to 1.4 V (ff_hot)
@@ -170,40 +198,5 @@ xoepb epb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.1
 xoqa qa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoqb qb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimates
-cwfa fa VSSA 30f
-cwfb fb VSSA 30f
-cwsa sa VSSA 20f
-cwsb sb VSSA 20f
-cwga ga VSSA 15f
-cwgb gb VSSA 15f
-cwpa pa VSSA 20f
-cwpb pb VSSA 20f
-cwta ta VSSA 20f
-cwtb tb VSSA 20f
-cwha ha VSSA 15f
-cwhb hb VSSA 15f
-cwcs cs VSSA 40f
-cwon OUTN VSSA 30f
-cwop OUTP VSSA 30f
-cwin INP VSSA 20f
-cwvrn vrn VSSA 20f
-cwvrp vrp VSSA 20f
-cwba ba VSSA 10f
-cwbb bb VSSA 10f
-cwqa qa VSSA 10f
-cwqb qb VSSA 10f
-cwena ena VSSA 5f
-cwenb enb VSSA 5f
-cwepa epa VSSA 5f
-cwepb epb VSSA 5f
-cwdna dna VSSA 5f
-cwdnb dnb VSSA 5f
-cwdpa dpa VSSA 5f
-cwdpb dpb VSSA 5f
-cwtna tna VSSA 5f
-cwtnb tnb VSSA 5f
-cwtpa tpa VSSA 5f
-cwtpb tpb VSSA 5f
 
 .ends

@@ -103,3 +103,26 @@ def test_main_prints_the_figure(tmp_path, capsys):
              if line.startswith("input_noise_nv = ")]
     assert len(lines) == 1
     assert float(lines[0].split("=")[1]) == pytest.approx(math.hypot(6.0, 15.8), abs=1e-4)
+
+
+def test_extracted_core_is_sorted_by_its_nets():
+    core = noise.core_nets(CASES / "noise_core_cells.spice")
+    assert noise.classify("xcore.x0", core) == "unchopped"
+    assert noise.classify("xcore.x1", core) == "chopped"
+    assert noise.classify("xcore.x2", core) == "chopped"
+    assert noise.classify("xcore.x4", core) == "unchopped"
+    assert noise.classify("xbias.xmn1", core) == "chopped"
+
+
+def test_extracted_core_device_missing_or_unmapped_fails():
+    core = noise.core_nets(CASES / "noise_core_cells.spice")
+    with pytest.raises(noise.NoiseError):
+        noise.classify("xcore.x9", core)
+    with pytest.raises(noise.NoiseError):
+        noise.classify("xcore.x1")
+
+
+def test_fixed_width_resistor_maps_to_its_instance():
+    assert noise.device_of("r.xcore.x104.x0.rbody") == "xcore.x104"
+    assert noise.device_of("r.xcore.xrsa.rbody") == "xcore.xrsa"
+    assert noise.device_of("m.xin.ms1") == "xin"
