@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, and L1 to L4 by drawing and extracting the core. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,23 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - medium
      - The bias and the CMFB count with the chopped devices, because their noise reaches the integrator only through the pair, the sinks and the PMOS sources.
      - Tests of rotep.noise, and the noise estimate printed by each conv sample.
+   * - L1
+     - The core's matched groups must see the same neighbours and wiring on both sides once drawn.
+     - high
+     - The input pair is two rows of eight 60 um fingers, AABBBBAA over BBAAAABB, with a dummy at each end of each row tied to the common source, in n-wells on the common source. The folding sinks are four two-finger diffusions ABBA with a dummy at each outer end, their resistors two segments each ABBA between dummy columns, and the PMOS source resistors ABBA. CH1, CH2 and both sets of booster gate switches are each one diffusion of four fingers in a ring (x, y, x', y', x), so every switch sees the same neighbours. The PMOS cascodes keep their own n-wells on their sources. In every routing channel the tracks of side a, the common nets between two ground shields, and the tracks of side b mirrored follow each other, so no net of side a runs beside one of side b.
+     - DRC (Magic and the kit's KLayout deck) and LVS in signoff/rotep_core.toml; the planted fault cascode_gate_swapped (side b's NMOS cascode strapped to side a's booster switches) is caught by LVS.
+   * - L2
+     - The first extraction passed LVS, but its outputs sat at the rail and a conversion decoded 90.000°, because every drawn resistor segment adds a contact head in the kit's model.
+     - high
+     - The schematic shows every resistor as its drawn segments, shortened to keep each string's value (note on segmented resistors).
+     - The extracted core's operating point in the noise bench at the four corners (outputs 0.79 to 0.97 V) and every conversion row.
+   * - L3
+     - Magic's netlist holds each finger as a device and about 1,300 capacitors, which made a conversion 40% slower than the schematic (103 against 74 CPU-seconds for the first 150 us).
+     - medium
+     - The readout simulates layout/reduce.py's form of that netlist: parallel fingers merged and named as the schematic's devices, couplings under 1 fF moved to ground at both of their nets, so no net loses capacitance. It took 59 CPU-seconds for the same 150 us. signoff checks that it matches the schematic and holds at least half of Magic's capacitance.
+     - A conversion at tt on the full Magic netlist read +0.80° (766 CPU-seconds) and on the reduced one -0.07° (396 CPU-seconds), one count a half apart, in runs of commit 1b1a3af's circuit. The core noise row of signoff/rotep_core.toml runs on Magic's full netlist.
+   * - L4
+     - Offset and noise of the drawn core against the schematic at ss_hot and ff_hot.
+     - medium
+     - None needed: both rows hold.
+     - Core noise on Magic's full netlist (signoff/rotep_core.toml, commit 1b1a3af): 11.70 and 11.64 nV/rtHz at ss_hot and ff_hot, against 11.67 and 11.63 on the schematic with estimated wire loads. Offset current over 10 mismatch samples on the reduced netlist (`signoff sim signoff/rotep.toml offset`, commit 1b1a3af): 3 sigma from -2.99 to 3.32 nA at ss_hot and from -4.25 to 4.48 nA at ff_hot, against -1.99 to 1.51 and -2.77 to 2.01 nA on the schematic. Sigma grew from 0.58 to 1.05 nA and from 0.80 to 1.46 nA. The two netlists list their devices in another order, so their samples are different dies and cannot be compared one by one; the row holds with 0.5 nA to spare at ff_hot.
