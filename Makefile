@@ -4,7 +4,7 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim typ corners testmode mismatch dr9 dr4 logic flow test pytest signoff pending clean
+.PHONY: all cosim typ corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 logic flow test pytest signoff pending clean
 
 all: cosim
 
@@ -40,6 +40,29 @@ dr9: cosim
 dr4: cosim
 	$(SIGNOFF) sim benches/sweeps/dr4.toml conv --out build/dr4; status=$$?; \
 	$(PYTHON) -m rotep.sweep build/dr4 conv phase_error_deg && exit $$status
+
+# the model bench at tt: 10 mismatch samples for the readout error, and the nominal die at 125 degC
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# A run fails while rotep/master_curve.csv is missing, after it has written its parameters,
+# so the curve's first build goes on to the generator, which refuses a missing run.
+master:
+	rm -rf build/master
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --at temp=-40,27,125 --out build/master
+	$(PYTHON) -m rotep.master build/master/spec/model/tt_temp_-40.0/parameters.json \
+	  build/master/spec/model/tt_temp_27.0/parameters.json build/master/spec/model/tt_temp_125.0/parameters.json
+
+# the rows of dr3.toml print the figures and gate nothing, and review.py compares the two runs
+dr3:
+	$(SIGNOFF) sim benches/sweeps/dr3.toml model --out build/dr3
+	$(PYTHON) -m rotep.review dr3 build/dr3
+
+dr7:
+	$(PYTHON) -m rotep.review dr7
+
+dr10:
+	$(PYTHON) -m rotep.review dr10
 
 logic:
 	benches/logic.sh

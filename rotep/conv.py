@@ -11,7 +11,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import etf, johnson, noise, readout
+import numpy as np
+
+from . import blocks, etf, johnson, model, noise, readout
 from .run import ROOT, RunError, need, ngspice, signoff_env
 
 NOISE_SEED = 20261219
@@ -31,16 +33,40 @@ def noise_estimate(env, folder):
     return figure * 1e-9
 
 
+def noise_draws(env, readout_density, seed):
+    """Seeded sequences at one sample a tick: the thermopile's Johnson noise, then the readout's own."""
+    return {"thermopile": (johnson.density(THERMOPILE_OHMS, env["temp"]), seed), "readout": (readout_density, seed + 1)}
+
+
 def noise_sources(env, folder, readout_density, seed):
-    """Seeded sequences at one sample a tick, in series with the ETF: its thermopile's Johnson noise, then the readout's own."""
+    """The noise sequences as PWL sources in series with the ETF."""
     bandwidth, stop = readout.CLOCK / 2, readout.stop_time()
-    files = {"thermopile": (johnson.density(THERMOPILE_OHMS, env["temp"]), seed), "readout": (readout_density, seed + 1)}
+    files = noise_draws(env, readout_density, seed)
     lines = []
     for name, (density, draw) in files.items():
         path = johnson.write_pwl(Path(folder) / f"{name}_noise.pwl", density, bandwidth, stop, draw).resolve()
         lines.append(f'.model {name}noise filesource(file="{path}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 '
                      'timerelative=false amplstep=false)')
     return lines + ["athermopilenoise %vd([etf_mid etf_out]) thermopilenoise", "areadoutnoise %vd([etfp etf_mid]) readoutnoise"]
+
+
+def model_counts(parameters, env, readout_density, seed, starts, windows=readout.SHORT_WINDOWS):
+    """Each half's count from the model, on the conversion's own noise sequence and window times."""
+    bandwidth, stop = readout.CLOCK / 2, readout.stop_time(windows)
+    total = None
+    for density, draw in noise_draws(env, readout_density, seed).values():
+        times, values = johnson.samples(density, bandwidth, stop, draw)
+        total = values if total is None else total + values
+    steps = model.sampled_noise(parameters, times, total, starts)
+    return model.run([model.etf_signal(parameters, env["temp"])], windows // 2, steps)[:, 0]
+
+
+def agreement(model_phase, transistor_phase):
+    """model_delta_deg: how far the model's decoded phase lies from the transistors', either way."""
+    for value in (model_phase, transistor_phase):
+        if not np.isfinite(value):
+            raise RunError(f"a decoded phase is {value}")
+    return abs(model_phase - transistor_phase)
 
 
 def noise_seed(env):
@@ -79,12 +105,25 @@ def main(argv=None):
         print(f"phase_error_deg = {measured - 5 * code:.4f}")
     else:
         readout_noise = noise_estimate(env, folder)
-        sources = noise_sources(env, folder, readout_noise, NOISE_SEED + 2 * noise_seed(env))
+        seed = NOISE_SEED + 2 * noise_seed(env)
+        sources = noise_sources(env, folder, readout_noise, seed)
         found = readout.simulate(env, folder, "conv", noise=sources)
         measured, mu = readout.phase(found, env["vdd"])
         print(f"input_noise_estimate_nv = {readout_noise * 1e9:.3f}")
         print(f"phase_deg = {measured:.4f}")
         print(f"phase_error_deg = {measured - etf.phase_deg(env['temp']):.4f}")
+
+        # the model on the same conversion, with parameters from this corner's block runs
+        counts, starts = readout.halves(found, env["vdd"])
+        parameters, _ = blocks.measure(env, folder, with_noise=False)
+        predicted = model_counts(parameters, env, readout_noise, seed, starts)
+        model_phase = model.phase_deg(predicted[:, None], readout.SHORT_WINDOWS // 2)[0]
+        print(f"count_first_half = {counts[0]}")
+        print(f"count_second_half = {counts[1]}")
+        print(f"model_count_first_half = {predicted[0]}")
+        print(f"model_count_second_half = {predicted[1]}")
+        print(f"model_phase_deg = {model_phase:.4f}")
+        print(f"model_delta_deg = {agreement(model_phase, measured):.4f}")
     print(f"density_45 = {mu:.5f}")
     outp, outn = need(found, ["outp_peak", "outn_peak"], "integrator peaks")
     print(f"outp_peak_v = {outp:.4f}")
@@ -100,6 +139,6 @@ def children_cpu():
 if __name__ == "__main__":
     try:
         main()
-    except RunError as error:
+    except (RunError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

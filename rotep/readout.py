@@ -39,6 +39,30 @@ def stop_time(windows=SHORT_WINDOWS):
     return ENABLE_AT + (periods(windows) + 1.5) * PERIOD
 
 
+# first window start after EN, two synchroniser edges and one wake-up edge later (controller manual)
+FIRST_WINDOW = ENABLE_AT + 2.5 / CLOCK + RESET_PERIODS * PERIOD
+
+# CHP is sampled 17.5 ticks into each window, where the 45 degree reference is high and the
+# 135 degree one low, with 8 ticks of margin either way
+SAMPLE_TICKS = 17.5
+
+
+def expected_starts(windows=SHORT_WINDOWS):
+    """Nominal start of every window of both halves, for placing the CHP samples."""
+    half = windows // 2
+    return [[FIRST_WINDOW + (offset + index) * PERIOD for index in range(half)]
+            for offset in (0, half + GAP_PERIODS)]
+
+
+def half_measures(windows=SHORT_WINDOWS):
+    lines = [".meas tran release_first when v(intrst_b)={vddd/2} fall=1",
+             ".meas tran release_second when v(intrst_b)={vddd/2} fall=2"]
+    for number, starts in enumerate(expected_starts(windows)):
+        lines += [f".meas tran chp_{number}_{index} find v(chp_b) at={(start + SAMPLE_TICKS / CLOCK) * 1e6:.4f}u"
+                  for index, start in enumerate(starts)]
+    return lines
+
+
 def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
     """A transient deck of one conversion; DOUT is read at the end, after exactly one DONE."""
     if not COSIM.is_file():
@@ -58,6 +82,7 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
              *(f".meas tran {name} find v({name}_b) at={stop * 1e6 - 0.1:.3f}u" for name in DOUT),
              f".meas tran outp_peak max v(xdut.outp) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
              f".meas tran outn_peak max v(xdut.outn) from={start * 1e6:.3f}u to={stop * 1e6:.3f}u",
+             *half_measures(windows),
              ".end", ""]
     return "\n".join(lines)
 
@@ -84,6 +109,30 @@ def count(found, vddd, windows=SHORT_WINDOWS):
         raise RunError(f"DONE came at {found['done_time'] * 1e6:.2f} us, not near {expected * 1e6:.2f} us")
     bits = need(found, DOUT, "DOUT")
     return decode.word([decode.level(volts, vddd) for volts in bits])
+
+
+def halves(found, vddd, windows=SHORT_WINDOWS):
+    """Each half's count of 45 degree windows, from CHP in every window, and each half's start.
+
+    The counts must add up to DOUT, and each half must start where the controller manual puts it.
+    """
+    half = windows // 2
+    starts = []
+    for number, name in enumerate(("release_first", "release_second")):
+        # INTRST's bridge edge crosses mid-rail half its 1 ns rise after the clock edge
+        start = need(found, [name], "integrator release")[0] - 0.5e-9
+        expected = expected_starts(windows)[number][0]
+        if abs(start - expected) > 2 / CLOCK:
+            raise RunError(f"half {number + 1} started at {start * 1e6:.3f} us, not near {expected * 1e6:.3f} us")
+        starts.append([start + index * PERIOD for index in range(half)])
+    counts = []
+    for number in range(2):
+        levels = need(found, [f"chp_{number}_{index}" for index in range(half)], "CHP samples")
+        counts.append(sum(decode.level(volts, vddd) for volts in levels))
+    total = count(found, vddd, windows)
+    if sum(counts) != total:
+        raise RunError(f"the halves count {counts[0]} + {counts[1]} windows of 45 degrees, but DOUT is {total}")
+    return counts, starts
 
 
 def phase(found, vddd, test=False, windows=SHORT_WINDOWS):
