@@ -19,6 +19,9 @@ F_LOW = model.CLOCK / model.TICKS / 32768
 RELEASE_TICK = 18
 WINDOWS = (45, 135)
 SAMPLED_TICKS = len(WINDOWS) * model.TICKS
+# the CMFB holds the integrator's common mode at 0.47 VDDA
+COMMON_MODE = 0.47
+COMMON_MODE_RANGE = 0.15
 COMPARATOR_PAIR = ("m.xcmp.xminp.msky130_fd_pr__nfet_01v8_lvt", "m.xcmp.xminn.msky130_fd_pr__nfet_01v8_lvt")
 
 
@@ -78,9 +81,9 @@ def deck(env, with_noise=True):
         f"vresetoff resetoff 0 dc {-supply}",
         "rchp chp_s chp 100",
         "rch2p ch2p_s ch2p 100",
+        "rintrst intrst_s intrst 100",
         "* no strobes: a strobe on a balanced integrator doubled the CPU time of the transient",
         "vcmpclk cmpclk 0 0",
-        "rintrst intrst_s intrst 100",
         "vpd pd 0 0",
         "vtsel tsel 0 0",
         "vtsq tsq 0 0",
@@ -147,6 +150,8 @@ def deck(env, with_noise=True):
         "alter vresetoff dc = 0",
         f"tran 10n {stop:.7e} 0 {2 * TICK:.4e}",
         "let xdiff = v(outp) - v(outn)",
+        "let common = (v(outp) + v(outn)) / 2",
+        f"meas tran common_v find common at={window_start(0):.7e}",
         *(f"meas tran x{tick} find xdiff at={window_start(0) + tick * TICK:.7e}" for tick in range(SAMPLED_TICKS + 1)),
         f"meas tran c1_rise when v(c1)={half} rise=1 from={rise - EDGE:.7e}",
         f"meas tran c1b_fall when v(c1b)={half} fall=1 from={rise - EDGE:.7e}",
@@ -216,8 +221,12 @@ def integrator_currents(samples, capacitance):
     return dc, chopped_ch1, chopped_ch2, start
 
 
-def parameters(found, noise_points=None):
+def parameters(found, supply, noise_points=None):
     """Model parameters from the printed values of one block run (and its noise points)."""
+    common = need(found, ["common_v"], "integrator common mode")[0]
+    if abs(common - COMMON_MODE * supply) > COMMON_MODE_RANGE:
+        raise RunError(f"the integrator's common mode sits at {common:.3f} V against {COMMON_MODE * supply:.3f} V, "
+                       "so the CMFB has lost it and no parameter of this die means anything")
     names = ["signal_real", "signal_imag", "input_real", "input_imag", "hold_real", "hold_imag",
              "vth_p", "vth_n", "c1_rise", "c1b_fall", "c1_fall", "c1b_rise"]
     (signal_real, signal_imag, input_real, input_imag, hold_real, hold_imag,
@@ -252,6 +261,7 @@ def parameters(found, noise_points=None):
         density = figure * 1e-9
 
     extras = {
+        "common_mode_v": common,
         "input_lag_deg": -math.degrees(cmath.phase(complex(input_real, input_imag))),
         "front_lag_deg": front_lag,
         "ch1_delay_ns": ch1_delay * 1e9,
@@ -278,4 +288,4 @@ def parameters(found, noise_points=None):
 def measure(env, folder, with_noise=True):
     log = ngspice(deck(env, with_noise), folder, "blocks")
     points = read_noise(Path(folder) / "noise.raw") if with_noise else None
-    return parameters(values(log), points)
+    return parameters(values(log), env["vdd"], points)

@@ -2,7 +2,8 @@
 
 A conversion runs two halves of 64 windows, the second with the heater and the decision inverted.
 Every mismatch sample sees the same noise sequence as the nominal run, so only a noise_seed
-parameter (the DR4 sweep) draws another.
+parameter (the DR4 sweep) draws another. The model then runs the same conversion on the same
+noise sequence, with parameters from block runs of this corner and sample.
 """
 
 import argparse

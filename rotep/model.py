@@ -26,6 +26,7 @@ WINDOW = (WINDOW_TICK + np.arange(TICKS)) % TICKS
 BEFORE_STROBE = (STROBE_TICK - WINDOW_TICK) % TICKS
 CH2 = np.where(WINDOW < 36, 1.0, -1.0)
 
+# test-mode divider, +-250 uV at 1.8 V
 TEST_AMPLITUDE_PER_VOLT = 1 / 7200
 THERMOPILE_OHMS = 15e3
 
@@ -130,7 +131,7 @@ def etf_signal(parameters, temp_c, radius=etf.RADIUS, power=etf.POWER_REF):
     return signal_steps(parameters, (ticks, -ticks))
 
 
-def test_signal(parameters, code, supply=1.8, lag_deg=None):
+def testmode_signal(parameters, code, supply=1.8, lag_deg=None):
     """Test mode: the divider's square wave, delayed by CODE ticks and by a lag (the readout's own
     unless given; test mode bypasses the thermopile, so the input pole is not part of it)."""
     if not 0 <= code <= 71:
@@ -250,11 +251,11 @@ def etf_conversion(parameters, temperatures, windows=LONG_WINDOWS, radius=etf.RA
     return etf_conversions([parameters] * len(temperatures), temperatures, radius, windows)
 
 
-def test_conversion(parameters, code, windows=LONG_WINDOWS, supply=1.8, lag_deg=None):
-    return phase_deg(run([test_signal(parameters, code, supply, lag_deg)], windows), windows, test=True)[0]
+def testmode_conversion(parameters, code, windows=LONG_WINDOWS, supply=1.8, lag_deg=None):
+    return phase_deg(run([testmode_signal(parameters, code, supply, lag_deg)], windows), windows, test=True)[0]
 
 
-def noisy_phases(parameters, temp_c, windows, seeds, thermopile=True, batch=10):
+def noisy_phases(parameters, temp_c, windows, seeds, thermopile=True, batch=25):
     """Decoded phases of conversions with the thermopile's and the readout's white noise, one a seed."""
     density = math.hypot(johnson.density(THERMOPILE_OHMS, temp_c) if thermopile else 0.0,
                          parameters.noise_density)

@@ -9,7 +9,6 @@ read.
 
 import dataclasses
 import json
-import math
 import os
 import sys
 import time

@@ -30,7 +30,7 @@ def dr3(folder):
 def dr7(curve):
     """Test mode over 2 x 16384 windows at CODE 18; the lag is left out, so only the inversion of
     the square wave with the decision can move the reading."""
-    phase = model.test_conversion(curve.parameters_at(27.0), DR7_CODE, lag_deg=0.0)
+    phase = model.testmode_conversion(curve.parameters_at(27.0), DR7_CODE, lag_deg=0.0)
     print(f"dr7_phase_deg = {phase:.5f}")
     return abs(phase - DR7_PHASE) <= DR7_TOLERANCE
 

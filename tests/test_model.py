@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from rotep import blocks, conv, etf, master, model, modelbench, readout
+from rotep import blocks, conv, etf, master, model, modelbench, readout, review, sweep
 from rotep.run import RunError
 
 TEMPERATURES = [-40.0, 27.0, 125.0]
@@ -37,14 +37,14 @@ def test_lag_moves_the_reading_by_itself_and_with_its_sign():
 
 
 def test_test_mode_codes_read_their_delay():
-    assert model.test_conversion(IDEAL, 18) == pytest.approx(90.0, abs=0.01)
-    assert model.test_conversion(IDEAL, 12, windows=model.SHORT_WINDOWS) == pytest.approx(60.47, abs=0.01)
-    assert model.test_conversion(IDEAL, 24, windows=model.SHORT_WINDOWS) == pytest.approx(119.53, abs=0.01)
+    assert model.testmode_conversion(IDEAL, 18) == pytest.approx(90.0, abs=0.01)
+    assert model.testmode_conversion(IDEAL, 12, windows=model.SHORT_WINDOWS) == pytest.approx(60.47, abs=0.01)
+    assert model.testmode_conversion(IDEAL, 24, windows=model.SHORT_WINDOWS) == pytest.approx(119.53, abs=0.01)
 
 
 def test_design_review_dr7_test_mode_over_32768_periods():
     nominal = master.load().parameters_at(27.0)
-    assert model.test_conversion(nominal, 18, lag_deg=0.0) == pytest.approx(90.0, abs=0.01)
+    assert model.testmode_conversion(nominal, 18, lag_deg=0.0) == pytest.approx(90.0, abs=0.01)
 
     # a square wave left uninverted in the second half runs away there, as DR7 found
     ticks = model.square_ticks(1.8 * model.TEST_AMPLITUDE_PER_VOLT, 18 * model.TICK)
@@ -92,7 +92,7 @@ def test_bad_parameters_fail():
         with pytest.raises(model.ModelError):
             dataclasses.replace(IDEAL, **{field: value})
     with pytest.raises(model.ModelError):
-        model.test_signal(IDEAL, 72)
+        model.testmode_signal(IDEAL, 72)
     with pytest.raises(model.ModelError):
         model.run([model.etf_signal(IDEAL, 27.0)], 0)
 
@@ -133,6 +133,7 @@ def fake_found(**changes):
              "hold_real": -5.5e-11, "hold_imag": -2.6e-10, "vth_p": 0.402, "vth_n": 0.400}
     rise, fall = blocks.edges()
     found.update(c1_rise=rise + 0.4e-9, c1b_fall=rise + 0.4e-9, c1_fall=fall + 0.4e-9, c1b_rise=fall + 0.4e-9)
+    found["common_v"] = 0.47 * 1.8 + 0.02
     samples = synthetic_samples(2e-9, 100e-9, -20e-9, 1e-3, 41.38e-12)
     found.update({f"x{tick}": value for tick, value in enumerate(samples)})
     found.update(changes)
@@ -148,7 +149,7 @@ def synthetic_samples(dc, chopped_ch1, chopped_ch2, start, capacitance, residue=
 
 
 def test_block_parameters_from_known_values():
-    parameters, extras = blocks.parameters(fake_found())
+    parameters, extras = blocks.parameters(fake_found(), 1.8)
     assert parameters.transconductance == pytest.approx(abs(complex(-3.3e-4, 2.6e-6)))
     front = math.degrees(math.atan2(2.6e-6, 3.3e-4))
     assert extras["front_lag_deg"] == pytest.approx(front)
@@ -167,9 +168,9 @@ def test_block_parameters_from_known_values():
 
 
 def test_block_parameters_see_a_later_ch1_as_less_lag():
-    early, _ = blocks.parameters(fake_found())
+    early, _ = blocks.parameters(fake_found(), 1.8)
     rise, fall = blocks.edges()
-    late, _ = blocks.parameters(fake_found(c1_rise=rise + 2.4e-9, c1b_fall=rise + 2.4e-9))
+    late, _ = blocks.parameters(fake_found(c1_rise=rise + 2.4e-9, c1b_fall=rise + 2.4e-9), 1.8)
     assert early.lag_deg - late.lag_deg == pytest.approx(360 * 1e-9 / model.PERIOD)
 
 
@@ -177,11 +178,18 @@ def test_block_run_with_a_value_missing_or_wrong_fails():
     found = fake_found()
     del found["x17"]
     with pytest.raises(RunError, match="x17"):
-        blocks.parameters(found)
+        blocks.parameters(found, 1.8)
     with pytest.raises(RunError, match="transadmittance"):
-        blocks.parameters(fake_found(signal_real=3.3e-4))
+        blocks.parameters(fake_found(signal_real=3.3e-4), 1.8)
     with pytest.raises(RunError, match="capacitive"):
-        blocks.parameters(fake_found(hold_imag=2.6e-10))
+        blocks.parameters(fake_found(hold_imag=2.6e-10), 1.8)
+
+
+def test_block_run_of_a_die_whose_common_mode_collapsed_fails():
+    with pytest.raises(RunError, match="common mode"):
+        blocks.parameters(fake_found(common_v=0.24), 1.62)
+    with pytest.raises(RunError, match="common mode"):
+        blocks.parameters(fake_found(common_v=1.2), 1.8)
 
 
 def test_noise_file_needs_two_points(tmp_path):
@@ -317,3 +325,30 @@ def test_halves_that_disagree_with_dout_or_start_late_fail():
     del found["chp_0_5"]
     with pytest.raises(RunError, match="chp_0_5"):
         readout.halves(found, 1.8)
+
+
+# design review DR3 over two noise seeds
+
+def write_runs(folder, figures):
+    for run, (error, spread) in figures.items():
+        path = folder / "spec" / "model" / run
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(f"readout_error_c = {error}\nresolution_c = {spread}\n")
+
+
+def test_dr3_wants_the_same_error_and_another_resolution(tmp_path):
+    write_runs(tmp_path / "same", {"seed_1": (0.3561, 0.06416), "seed_2": (0.3561, 0.06358)})
+    assert review.dr3(tmp_path / "same")
+    write_runs(tmp_path / "moved", {"seed_1": (0.3561, 0.06416), "seed_2": (0.3570, 0.06358)})
+    assert not review.dr3(tmp_path / "moved")
+    write_runs(tmp_path / "unseeded", {"seed_1": (0.3561, 0.06416), "seed_2": (0.3561, 0.06416)})
+    assert not review.dr3(tmp_path / "unseeded")
+
+
+def test_dr3_with_a_run_missing_or_garbled_fails(tmp_path):
+    write_runs(tmp_path / "one", {"seed_1": (0.3561, 0.06416)})
+    with pytest.raises(sweep.SweepError):
+        review.dr3(tmp_path / "one")
+    write_runs(tmp_path / "garbled", {"seed_1": (0.3561, 0.06416), "seed_2": ("nan", 0.06358)})
+    with pytest.raises(sweep.SweepError):
+        review.dr3(tmp_path / "garbled")
