@@ -21,7 +21,7 @@ WINDOWS = (45, 135)
 SAMPLED_TICKS = len(WINDOWS) * model.TICKS
 # the CMFB holds the integrator's common mode at 0.47 VDDA
 COMMON_MODE = 0.47
-COMMON_MODE_RANGE = 0.15
+COMMON_MODE_RANGE = 0.3
 COMPARATOR_PAIR = ("m.xcmp.xminp.msky130_fd_pr__nfet_01v8_lvt", "m.xcmp.xminn.msky130_fd_pr__nfet_01v8_lvt")
 
 
