@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, and cases R4-1 to R4-3 by the behavioural model and its block runs. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - One 32768-period conversion carries 0.0192° rms of the ETF's Johnson noise, 0.25 °C at 3 sigma, so a noisy conversion cannot show the readout error.
      - high
      - The readout error comes from the model's noise-free conversion, and noise enters only the resolution.
-     - Not built yet: the model does not exist. The open item stands in the pending list.
+     - `make dr3` runs the model bench at ss_hot with noise seeds 1 and 2 and compares the runs (commit 16474b8): readout_error_c 0.3561 °C on both, resolution_c 0.0642 and 0.0636 °C.
    * - DR4
      - At 125 °C the 128-sample budget did not close, and 15 kΩ at the input lags 0.46° per pF.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - With TEST = 1 and LEN = 1 the decision inverts at period 16384 but the test square wave does not, so the loop runs away.
      - medium
      - The test square wave inverts together with the decision and the heater at the second half.
-     - The controller's self-checking bench at CODE 12, 18 and 24 with LEN = 1, and the planted fault tsq_not_inverted. The model run over 32768 periods is not built yet.
+     - The controller's self-checking bench at CODE 12, 18 and 24 with LEN = 1, and the planted fault tsq_not_inverted. `make dr7` and a test of the model run test mode at CODE 18 over 2 × 16384 windows with the nominal readout: 90.00000°, and 67.5° or 112.5° with the square wave left uninverted.
    * - DR8
      - Unchopped noise was referred through (2/π)·gm, which reports a 13.4 nV/rtHz design as 16.6.
      - low
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - The resolution row cannot be met with a square-wave CH1: the ETF's Johnson noise alone gives 0.0515 °C rms at 125 °C and 1 S/s.
      - low
      - Resolution is computed over 85000 periods, and the stretch row is printed as unmet.
-     - Not built yet: the model does not exist.
+     - `make dr10` runs the model over 50 seeds at 125 °C with the thermopile's noise alone (commit 16474b8): 0.0478 °C rms, 6.7% under the 0.0512 of the analysis. With the readout's own noise the model bench prints 0.051 to 0.059 °C.
    * - R2-1
      - A 128-period conversion never reaches a chop inversion, so unchopped DC current is not cancelled there. At 125 °C each nA of DC current moves a single 128-window reading by 3.1°, and the offset bench's spread is about 0.8 nA sigma.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - A signed model_delta_deg passes the agreement row however far the model lies below the transistors, since the row has only a maximum.
      - medium
      - model_delta_deg is the absolute difference between the model's and the transistors' decoded phases.
-     - Not built yet: the model does not exist, and conv prints no model_delta_deg. The rule stands in the open items.
+     - conv prints model_delta_deg, and a test holds it equal with the model above and below the transistors. The model_agreement row reads 0.00 to 0.86° at the four corners (commit f04310f).
    * - R2-4
      - What the controller does after DONE or an abort with EN still high was undefined, and a CODE change in test mode was no abort, so a reading could mix two codes.
      - medium
@@ -167,3 +167,18 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - medium
      - The bias and the CMFB count with the chopped devices, because their noise reaches the integrator only through the pair, the sinks and the PMOS sources.
      - Tests of rotep.noise, and the noise estimate printed by each conv sample.
+   * - R4-1
+     - The integrator current lags the thermopile voltage by 0.28° more than the input pole at tt and 27 °C, 0.49° at ss_hot, and mismatch spreads the lag by 0.036° (sigma) at tt. The master curve holds the nominal lag, but the spread alone gives a readout error of −0.49 to 0.49 °C (mean ± 3 sigma) at tt and up to 1.09 °C at ss_hot.
+     - high
+     - None yet (note on front-end lag).
+     - The model bench as the readout_error row at every corner over 10 samples. The row stays open.
+   * - R4-2
+     - One of ten mismatch samples of the model bench at ss_cold settles with both integrator outputs at 0.24 V, below the CMFB followers' range, in both the transient and the gmin-stepping operating point.
+     - medium
+     - None yet (note on the common mode at ss_cold). The model bench refuses a die whose common mode lies more than 0.3 V from the reference.
+     - The readout_error row at ss_cold, which counts the refused run as a failure.
+   * - R4-3
+     - A thermopile switch drawn 160 um wide instead of 16 um, a slipped decimal point, adds about 0.16° of input lag.
+     - high
+     - None needed: it is the planted fault input_switch_oversized, aimed at the readout_error row.
+     - A model bench run of the patched copy at tt moved readout_error_c from −0.02 to 0.69 °C on the nominal die at 125 °C, and from 0.09 and −0.02 to 0.76 and 0.66 °C on mismatch samples 1 and 2. Sign-off cannot count the catch while the row fails without the fault, so the fault stands in the pending list.

@@ -114,17 +114,21 @@ def main(argv=None):
         print(f"phase_deg = {measured:.4f}")
         print(f"phase_error_deg = {measured - etf.phase_deg(env['temp']):.4f}")
 
-        # the model on the same conversion, with parameters from this corner's block runs
         counts, starts = readout.halves(found, env["vdd"])
-        parameters, _ = blocks.measure(env, folder, with_noise=False)
-        predicted = model_counts(parameters, env, readout_noise, seed, starts)
-        model_phase = model.phase_deg(predicted[:, None], readout.SHORT_WINDOWS // 2)[0]
         print(f"count_first_half = {counts[0]}")
         print(f"count_second_half = {counts[1]}")
-        print(f"model_count_first_half = {predicted[0]}")
-        print(f"model_count_second_half = {predicted[1]}")
-        print(f"model_phase_deg = {model_phase:.4f}")
-        print(f"model_delta_deg = {agreement(model_phase, measured):.4f}")
+
+        # the model on the same conversion, with parameters from this corner's block runs
+        # A mismatch sample is left out: the block deck draws mismatch in its own device order,
+        # so its die is not the one that this conversion ran.
+        if not env.get("seed"):
+            parameters, _ = blocks.measure(env, folder, with_noise=False)
+            predicted = model_counts(parameters, env, readout_noise, seed, starts)
+            model_phase = model.phase_deg(predicted[:, None], readout.SHORT_WINDOWS // 2)[0]
+            print(f"model_count_first_half = {predicted[0]}")
+            print(f"model_count_second_half = {predicted[1]}")
+            print(f"model_phase_deg = {model_phase:.4f}")
+            print(f"model_delta_deg = {agreement(model_phase, measured):.4f}")
     print(f"density_45 = {mu:.5f}")
     outp, outn = need(found, ["outp_peak", "outn_peak"], "integrator peaks")
     print(f"outp_peak_v = {outp:.4f}")
