@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, etf, master, model
+from .conv import noise_seed
 from .run import RunError, signoff_env
 
 TEMPERATURES = np.linspace(-40, 125, 12)
@@ -56,17 +57,6 @@ def resolution(parameters, curve, temp_c, seed, seeds=RESOLUTION_SEEDS, readout_
         lane = dataclasses.replace(lane, noise_density=0.0)
     phases = model.noisy_phases(lane, RESOLUTION_TEMP, RESOLUTION_WINDOWS, [seed + index for index in range(seeds)])
     return float(np.std(curve.temperature(phases), ddof=1))
-
-
-def noise_seed(env):
-    text = env.get("noise_seed", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise RunError(f"SIGNOFF_NOISE_SEED is {text!r}, not a seed") from None
-    if value != int(value) or value < 0:
-        raise RunError(f"noise seed {text} is not a whole number of zero or more")
-    return int(value)
 
 
 def main():
