@@ -168,7 +168,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - The bias and the CMFB count with the chopped devices, because their noise reaches the integrator only through the pair, the sinks and the PMOS sources.
      - Tests of rotep.noise, and the noise estimate printed by each conv sample.
    * - R4-1
-     - The integrator current lags the thermopile voltage by 0.28° more than the input pole at tt and 27 °C, 0.49° at ss_hot, and mismatch spreads the lag by 0.036° (sigma) at tt. The master curve holds the nominal lag, but the spread alone gives a readout error of −0.49 to 0.49 °C (mean ± 3 sigma) at tt and up to 1.09 °C at ss_hot.
+     - The integrator current lags the thermopile voltage by 0.28° more than the input pole at tt and 27 °C, 0.49° at ss_hot, and mismatch spreads the lag by 0.036° (sigma) at tt. The folding nodes swing in quadrature at 85 kHz, where the NMOS boosters have little gain left, and the input pair's output conductance (gm/gds of 20) turns that swing into quadrature current. The master curve holds the nominal lag, but its spread alone gives a readout error of −0.49 to 0.49 °C (mean ± 3 sigma) at tt and up to 1.09 °C at ss_hot.
      - high
      - None yet (note on front-end lag).
      - The model bench as the readout_error row at every corner over 10 samples. The row stays open.

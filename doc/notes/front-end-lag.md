@@ -4,9 +4,11 @@
 The model bench misses the readout_error row at every corner. Over 10 mismatch samples a corner, mean ± 3 sigma spans −0.49 to 0.49 °C at tt, −0.38 to 1.09 °C at ss_hot, −0.26 to 0.78 °C at ss_cold and −0.55 to 0.24 °C at ff_hot, against ±0.2 °C.
 
 ## Cause
-The signal current into the integrator lags the thermopile voltage by more than the input pole. At tt and 27 °C the input pole (15 kOhm on INP) lags 0.165° at 85 kHz, but the current lags 0.448°, so the front end adds 0.28°, the phase of about 9 ns of delay. Between 1 kHz and 10 MHz that extra lag grows about in proportion to frequency, as from a pole near 20 MHz. It is 0.40° at tt and 125 °C and 0.49° at ss_hot, and mismatch spreads the whole lag by 0.036° (sigma) at tt and 0.056° at ss_hot, while the input pole itself moves by less than 0.002°. The master curve holds the nominal lag at each temperature, so only this spread reaches the readout error, and 0.036° is 0.15 °C at 125 °C. Neither the CH1 drivers (0.4 ns, 0.012°) nor the folding node's capacitance (about 0.004°) accounts for the extra lag, and it was not traced to a device.
+The signal current into the integrator lags the thermopile voltage by more than the input pole. At tt and 27 °C the input pole (15 kOhm on INP) lags 0.165° at 85 kHz, but the current lags 0.448°, so the front end adds 0.28°, the phase of about 9 ns of delay. Between 1 kHz and 10 MHz that extra lag grows about in proportion to frequency. It is 0.40° at tt and 125 °C and 0.49° at ss_hot, and mismatch spreads the whole lag by 0.036° (sigma) at tt and 0.056° at ss_hot, while the input pole itself moves by less than 0.002°. The master curve holds the nominal lag at each temperature, so only this spread reaches the readout error, and 0.036° is 0.15 °C at 125 °C.
+
+Zero-volt sources put into a copy of the core at tt located the extra lag. The pair's differential drain current already lags v(INP) − v(INN) by 0.237°, CH1 and the cascodes add 0.019° and the output 0.027°, and the CH1 drivers take 0.012° back (0.4 ns). A pair device alone, with its drain held, lags by 0.0015°. In the core, the folding nodes swing 42 mV per volt of input in quadrature, because the NMOS boosters have little loop gain left at 85 kHz and the folding node looks like an inductance of about 64 Ohm there. The pair devices have a gds of 16 uS against a gm of 329 uS each (L = 0.5 um), and 32 uS a side times that quadrature swing gives 1.35 uA per volt, the quadrature current that sets the lag. Both factors move with the corner and with mismatch, in the boosters' gain and the pair's gds.
 
 Transient runs of chopped windows with a sine input at reltol 1e-4 confirm the .ac figures within 0.05°, so the lag acts on the chopped loop too and is not an artefact of holding CH1 still.
 
 ## Fix
-None yet. The row stays in the pending list. A fix must bring the corner and mismatch spread of the front end's lag under about 0.01°, for example by finding and speeding up the node that sets the 20 MHz pole.
+None yet. The row stays in the pending list. A fix must bring the corner and mismatch spread of the front end's lag under about 0.01°, that is the quadrature current to about a twentieth, for example with a longer or cascoded input pair, or with more booster gain at 85 kHz.
