@@ -221,7 +221,7 @@ def integrator_currents(samples, capacitance):
     return dc, chopped_ch1, chopped_ch2, start
 
 
-def parameters(found, supply, noise_points=None):
+def parameters(found, supply, noise_points=None, core=None):
     """Model parameters from the printed values of one block run (and its noise points)."""
     common = need(found, ["common_v"], "integrator common mode")[0]
     if abs(common - COMMON_MODE * supply) > COMMON_MODE_RANGE:
@@ -255,7 +255,7 @@ def parameters(found, supply, noise_points=None):
     density = 0.0
     if noise_points is not None:
         try:
-            _, figure = noise.refer(noise_points[1], noise_points[0])
+            _, figure = noise.refer(noise_points[1], noise_points[0], core)
         except noise.NoiseError as error:
             raise RunError(f"block noise: {error}") from None
         density = figure * 1e-9
@@ -288,4 +288,8 @@ def parameters(found, supply, noise_points=None):
 def measure(env, folder, with_noise=True):
     log = ngspice(deck(env, with_noise), folder, "blocks")
     points = read_noise(Path(folder) / "noise.raw") if with_noise else None
-    return parameters(values(log), env["vdd"], points)
+    try:
+        core = noise.core_nets(env["netlist"]) if with_noise else None
+    except noise.NoiseError as error:
+        raise RunError(f"block noise: {error}") from None
+    return parameters(values(log), env["vdd"], points, core)
