@@ -32,8 +32,10 @@ xla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 xlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half-size replica of a core PMOS source, fixed part plus the amplifier's share
-xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
+* the share mirrors the amplifier's half current 1:2, so the core's PMOS sources span 2.7 to
+* 11.7 uA; at 1:1 the span of 5 to 9.5 uA lost the common mode on one die in eight
+xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=6.75 l=2 nf=1 ad=1.96 as=1.96 pd=14.08 ps=14.08
 xwfx wfx PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwr wr PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrr wr rr VSSA sky130_fd_pr__res_high_po w=1 l=75.7
