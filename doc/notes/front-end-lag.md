@@ -12,3 +12,6 @@ Transient runs of chopped windows with a sine input at reltol 1e-4 confirm the .
 
 ## Fix
 None yet. The row stays in the pending list. A fix must bring the corner and mismatch spread of the front end's lag under about 0.01°, that is the quadrature current to about a twentieth, for example with a longer or cascoded input pair, or with more booster gain at 85 kHz.
+
+## Attempts
+1. PMOS cascodes (240/0.5 lvt, gates on vrn, bodies on the common source) between the pair's drains and the folding nodes, run in the model bench on the schematic at 125 °C: the front end's lag beyond the input pole fell from 0.39° to 0.15° at tt, and its spread over tt, ss and ff from 0.12° to 0.06°, while the input pole's own lag rose from 0.18° to 0.21° at tt. The pair then keeps only about VCMI − vrn across it, and the headroom bench read -12.5 mV at ff_hot and 34 mV at ss_hot against 50 mV. The change was not kept. A cascode bias near half of vrn, from a reference of its own, would leave room for both devices.
