@@ -2,11 +2,12 @@
 
 .subckt rotep_cmfb VDDA VSSA OUTP OUTN PDX PDB VBP VBN VCMFB
 
-* reference at 0.47 VDDA
+* reference at 0.49 VDDA, because at ss_hot the NMOS cascodes of the drawn core kept only 36 mV
+* of saturation with 0.25 V a side at 0.47 VDDA
 * switch at 0.5 um, because at 0.15 um it leaked 0.15 uA into the divider at ff and 125 C
 xwd wd PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=640
-xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=567
+xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=615.6
+xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=591.4
 
 * followers, body tied to source in an isolated p-well, 1.5 uA each
 xfp VDDA OUTP sp sp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
