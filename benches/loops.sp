@@ -22,6 +22,11 @@ xint vdda 0 outp outn rst rstb rotep_integrator
 cinp outp 0 0.1p
 cinn outn 0 0.1p
 
+* The integrator is open loop here, so a differential junction leakage of the drawn core at 125 C
+* took one output to a rail and left a booster without gain. A noiseless 1 TH inductor holds the
+* outputs together for the operating point and is open at every frequency of the sweep.
+lhold outp outn 1e12
+
 * loop-breaking probe between the CMFB output and the core
 vprobe_cm vcmfb vcmfb_core dc 0 ac 0
 iprobe_cm 0 vcmfb dc 0 ac 0

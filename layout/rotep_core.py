@@ -300,11 +300,11 @@ def core_rows():
     def nmos_booster(side, fold):
         return [
             mos(p, 0.15, 1, [f"un{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
-            mos(p, 2, 6, [f"tn{side}", f"un{side}"], ["VBP"], "VDDA"),
+            mos(p, 2, 24, [f"tn{side}", f"un{side}"], ["VBP"], "VDDA"),
             mos(p, 1, 12, [f"dn{side}", f"tn{side}", f"en{side}"], [fold, "vrn"], "VDDA"),
-            mos(n, 6, 4.5, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
+            mos(n, 6, 18, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
             mos(n, 2, 12, [f"b{side}", "VSSA"], [f"en{side}"], "VSSA"),
-            mos(p, 2, 2, [f"b{side}", f"wln{side}"], ["VBP"], "VDDA"),
+            mos(p, 2, 8, [f"b{side}", f"wln{side}"], ["VBP"], "VDDA"),
             mos(p, 0.15, 1, [f"wln{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
         ]
 
@@ -340,9 +340,11 @@ def core_rows():
                            joints=[((0, "bottom"), (3, "bottom")), ((1, "bottom"), (2, "bottom"))])
     tail_res = resistors([(0.35, 19.655, "VBP" if k == 0 else "vbpt" if k == 7 else "x", "x") for k in range(8)],
                          joints=[((k, "bottom" if k % 2 == 0 else "top"), (k + 1, "bottom" if k % 2 == 0 else "top")) for k in range(7)])
-    zero_res = [resistors([(0.35, 14.275, first if k == 0 else last if k == 3 else "x", "x") for k in range(4)],
-                          joints=[((0, "bottom"), (1, "bottom")), ((1, "top"), (2, "top")), ((2, "bottom"), (3, "bottom"))])
-                for first, last in (("zna", "ena"), ("znb", "enb"), ("zpa", "epa"), ("zpb", "epb"))]
+    zero_res = [resistors([(0.35, 11.58, "zna", "x"), (0.35, 11.58, "ena", "x")], joints=[((0, "bottom"), (1, "bottom"))]),
+                resistors([(0.35, 11.58, "znb", "x"), (0.35, 11.58, "enb", "x")], joints=[((0, "bottom"), (1, "bottom"))])]
+    zero_res += [resistors([(0.35, 14.275, first if k == 0 else last if k == 3 else "x", "x") for k in range(4)],
+                           joints=[((0, "bottom"), (1, "bottom")), ((1, "top"), (2, "top")), ((2, "bottom"), (3, "bottom"))])
+                 for first, last in (("zpa", "epa"), ("zpb", "epb"))]
 
     tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(21, "ba", "zna"), mim(21, "bb", "znb"),
                                mim(17, "qa", "zpa"), mim(17, "qb", "zpb")]

@@ -92,39 +92,36 @@ xvwp vwp PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* NMOS boosters, PMOS pair against vrn (3 uA) and a common-source second stage (1 uA)
-* mirror at 4.5/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
-* miller caps at 21 um square to hold the crossover, since the first stage runs 1.5x the current
-* 60 kOhm (four 14.275 um segments) in series with each Miller cap moves its zero into the
-* left half-plane
+* NMOS boosters, PMOS pair against vrn (12 uA) and a common-source second stage (4 uA)
+* The pair runs 12 uA for loop gain at f_drive, where the folding node's quadrature swing times
+* the input pair's gds sets the front end's lag; at 3 uA that lag spread 0.12 deg over the corners.
+* The second stage runs 4 uA to keep its pole above the 4 to 7 MHz crossover, with 25 kOhm
+* (two 11.58 um segments) in series with each 21 um Miller cap.
+* mirror at 18/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
 xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xbzna1 zna jzna1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbzna2 jzna1 jzna2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbzna3 jzna2 jzna3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbzna4 jzna3 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzna1 zna jzna1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
+xbzna2 jzna1 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4.5 l=6 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xbznb1 znb jznb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbznb2 jznb1 jznb2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbznb3 jznb2 jznb3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbznb4 jznb3 enb VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbznb1 znb jznb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
+xbznb2 jznb1 enb VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 
 * NMOS booster gate switches, chopped with CH1
 xgna ba C1B ga VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

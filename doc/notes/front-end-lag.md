@@ -15,3 +15,4 @@ None yet. The row stays in the pending list. A fix must bring the corner and mis
 
 ## Attempts
 1. PMOS cascodes (240/0.5 lvt, gates on vrn, bodies on the common source) between the pair's drains and the folding nodes, run in the model bench on the schematic at 125 °C: the front end's lag beyond the input pole fell from 0.39° to 0.15° at tt, and its spread over tt, ss and ff from 0.12° to 0.06°, while the input pole's own lag rose from 0.18° to 0.21° at tt. The pair then keeps only about VCMI − vrn across it, and the headroom bench read -12.5 mV at ff_hot and 34 mV at ss_hot against 50 mV. The change was not kept. A cascode bias near half of vrn, from a reference of its own, would leave room for both devices.
+2. The NMOS boosters' input pair at 12 uA instead of 3 uA (tail 24/2, mirror 18/6 at the old current density) and their second stage at 4 uA with 25 kOhm before each Miller cap. On the drawn core the boosters' loop gain at 100 kHz rose from 32 to 46 dB at tt, their phase margin stays 60.6 to 68.7°, and the model bench's readout error over 10 samples a corner fell to -0.31 to 0.33 °C at tt, -0.32 to 0.56 at ss_cold, -0.30 to 0.60 at ss_hot and -0.28 to 0.23 at ff_hot (mean ± 3 sigma, from about ±0.8 and up to 1.58 before). Kept. The row is still missed, mostly through the remaining lag of about 0.19° beyond the input pole and its spread with mismatch.
