@@ -190,13 +190,13 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R4-1
      - The integrator current lags the thermopile voltage by 0.28° more than the input pole at tt and 27 °C, 0.49° at ss_hot, and mismatch spreads the lag by 0.036° (sigma) at tt. The folding nodes swing in quadrature at 85 kHz, where the NMOS boosters have little gain left, and the input pair's output conductance (gm/gds of 20) turns that swing into quadrature current. The master curve holds the nominal lag, but its spread alone gives a readout error of −0.49 to 0.49 °C (mean ± 3 sigma) at tt and up to 1.09 °C at ss_hot.
      - high
-     - None yet (note on front-end lag).
-     - The model bench as the readout_error row at every corner over 10 samples. The row stays open.
+     - The NMOS boosters' input pair runs 12 uA instead of 3 uA, for 46 dB of loop gain at 100 kHz instead of 32, with the second stage at 4 uA to keep the phase margin (notes on front-end lag and on the booster phase margin of the drawn core). Cascoding the input pair on vrn was tried and dropped, because it left the pair without headroom at ss_hot and ff_hot.
+     - The model bench as the readout_error row at every corner over 10 samples. The row stays open at -0.31 to 0.33 °C (tt) and up to 0.60 °C (ss_hot), mean ± 3 sigma, from about ±0.8 °C before the change.
    * - R4-2
      - One of ten mismatch samples of the model bench at ss_cold settles with both integrator outputs at 0.24 V, below the CMFB followers' range, in both the transient and the gmin-stepping operating point.
      - medium
-     - None yet (note on the common mode at ss_cold). The model bench refuses a die whose common mode lies more than 0.3 V from the reference.
-     - The readout_error row at ss_cold, which counts the refused run as a failure.
+     - The CMFB's amplifier share is mirrored 1:2, so the core's PMOS sources span 2.7 to 11.7 uA instead of 5 to 9.5 uA, and the reference sits at 0.49 VDDA for the NMOS cascodes' headroom (notes on the CMFB range under mismatch and on cascode headroom on the drawn core). The model bench still refuses a die whose common mode lies more than 0.3 V from the reference.
+     - The readout_error row at every corner over 10 samples, which counts a refused run as a failure: all 40 runs hold their common mode.
    * - R4-3
      - A thermopile switch drawn 160 um wide instead of 16 um, a slipped decimal point, adds about 0.16° of input lag.
      - high
