@@ -52,5 +52,10 @@ end
 print tail_ratio cm_error_mv tail_us cm_us
 echo "wakeup_us = $&wakeup"
 echo "min_input_v = $&min_input"
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_waveform.txt tail tail_ref v(cmfiltered) v(cmreffiltered)
 .endc
 .end
