@@ -4,7 +4,7 @@ CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
 
-.PHONY: all cosim layout typ corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 logic flow test pytest signoff pending clean
+.PHONY: all cosim layout typ corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 datasheet logic flow test pytest signoff pending clean
 
 all: cosim build/extracted/rotep_core_sim.spice
 
@@ -77,6 +77,10 @@ dr7:
 
 dr10:
 	$(PYTHON) -m rotep.review dr10
+
+# plots for the datasheet, from the last signoff run of signoff/rotep.toml and the model
+datasheet:
+	$(PYTHON) -m rotep.datasheet build/signoff/rotep --out doc
 
 logic:
 	benches/logic.sh
