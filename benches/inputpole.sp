@@ -31,6 +31,9 @@ xint vdda 0 outp outn rst rstb rotep_integrator
 cinp outp 0 0.1p
 cinn outn 0 0.1p
 
+* holds the open integrator at zero differential for the operating point, open at 85 kHz
+lhold outp outn 1e12
+
 .control
 ac lin 1 85e3 85e3
 let input_lag_deg = -180 / pi * cph(v(inp) - v(inn))

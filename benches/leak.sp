@@ -24,6 +24,11 @@ xint vdda 0 outp outn rst rstb rotep_integrator
 cinp outp 0 0.1p
 cinn outn 0 0.1p
 
+* The drawn core's two sides leak slightly differently at 125 C, which drove the open integrator
+* to a rail in the operating point. A noiseless 1 TH inductor holds it at zero differential and adds
+* only -j0.16 pS at 1 Hz, 0.06% of the integrator's admittance.
+lhold outp outn 1e12
+
 * differential test current, into OUTP and out of OUTN, so the CMFB sees no common mode
 itest outn outp dc 0 ac 1
 
