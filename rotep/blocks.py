@@ -19,8 +19,8 @@ F_LOW = model.CLOCK / model.TICKS / 32768
 RELEASE_TICK = 18
 WINDOWS = (45, 135)
 SAMPLED_TICKS = len(WINDOWS) * model.TICKS
-# the CMFB holds the integrator's common mode at 0.49 VDDA
-COMMON_MODE = 0.49
+# the CMFB holds the integrator's common mode at 0.47 VDDA
+COMMON_MODE = 0.47
 COMMON_MODE_RANGE = 0.3
 COMPARATOR_PAIR = ("m.xcmp.xminp.msky130_fd_pr__nfet_01v8_lvt", "m.xcmp.xminn.msky130_fd_pr__nfet_01v8_lvt")
 

@@ -2,12 +2,11 @@
 
 .subckt rotep_cmfb VDDA VSSA OUTP OUTN PDX PDB VBP VBN VCMFB
 
-* reference at 0.49 VDDA, because at ss_hot the NMOS cascodes of the drawn core kept only 36 mV
-* of saturation with 0.25 V a side at 0.47 VDDA
+* reference at 0.47 VDDA
 * switch at 0.5 um, because at 0.15 um it leaked 0.15 uA into the divider at ff and 125 C
 xwd wd PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=615.6
-xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=591.4
+xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=640
+xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=567
 
 * followers, body tied to source in an isolated p-well, 1.5 uA each
 xfp VDDA OUTP sp sp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -33,10 +32,8 @@ xla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 xlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * half-size replica of a core PMOS source, fixed part plus the amplifier's share
-* the share mirrors the amplifier's half current 1:2, so the core's PMOS sources span 2.7 to
-* 11.7 uA; at 1:1 the span of 5 to 9.5 uA lost the common mode on one die in eight
-xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=6.75 l=2 nf=1 ad=1.96 as=1.96 pd=14.08 ps=14.08
+xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
 xwfx wfx PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwr wr PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrr wr rr VSSA sky130_fd_pr__res_high_po w=1 l=75.7

@@ -4,7 +4,11 @@
 The model bench's block runs on the drawn core refused 5 of 40 mismatch samples (tt sample 4, ss_cold samples 4, 5 and 9, ss_hot sample 4), whose integrator common mode had settled at 0.27 to 1.62 V against the 0.76 to 0.85 V reference. The schematic had lost one die of 40 the same way.
 
 ## Cause
-The core's PMOS sources must carry the difference between the sink and pair currents (about 7 uA a side). The CMFB sets them through a half-size replica fed by a fixed current and a 1:1 copy of the error amplifier's half current, so they could only span 5 to 9.5 uA. The tail follows the PMOS bias and the sinks the NMOS bias, and mismatch between the two moves the needed current by more than 2.25 uA on about one die in eight.
+The core's PMOS sources must carry the difference between the sink and pair currents (about 7 uA a side). The CMFB sets them through a half-size replica fed by a fixed current and a 1:1 copy of the error amplifier's half current, so they can only span 5 to 9.5 uA. The tail follows the PMOS bias and the sinks the NMOS bias, and mismatch between the two moves the needed current by more than 2.25 uA on about one die in eight.
 
-## Fix
-The amplifier's share is mirrored 1:2 (xmo 4/2) and the fixed part halved (xfx 6.75/2), which keeps the nominal operating point and lets the PMOS sources span 2.7 to 11.7 uA. All 40 samples then keep their common mode. The common-mode loop's gain doubles, and its phase margin reads 61.7° at tt and 63.9° at ss_cold.
+## Attempts
+1. The amplifier's share mirrored 1:2 (xmo 4/2) and the fixed part halved (xfx 6.75/2), for a span of 2.7 to 11.7 uA. All 40 samples then kept their common mode, and the common-mode phase margin read 61.7° at tt. The tighter loop held the output common mode 20 mV closer to its 0.47 VDDA reference at ss_hot (0.780 instead of 0.800 V), and the headroom bench read 36 mV at ss_hot, set by the NMOS cascodes.
+2. The same with the reference at 0.49 VDDA: the headroom bench read 66 to 97 mV, but test mode at ss_cold read 3.28°, -1.41° and -1.88° at codes 12, 18 and 24 in the CI run of commit f6b2a42, against 0.47°, 0° and -0.47° at 0.47 VDDA. Widening the integrator's reset switch four times did not change the code-12 figure, so the reset is not the cause, which is not yet found.
+3. The reference at 0.48 VDDA gave 49.8 mV at ss_hot and 1.88° at ss_cold, code 12.
+
+The CMFB is back at 1:1 and 0.47 VDDA, where the headroom bench reads 53 mV at ss_hot and test mode at ss_cold 0.47°, 0° and -0.47°. The loss of the common mode on some mismatch samples stays open in the pending list.
