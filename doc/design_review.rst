@@ -195,8 +195,8 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R4-2
      - One of ten mismatch samples of the model bench at ss_cold settles with both integrator outputs at 0.24 V, below the CMFB followers' range, in both the transient and the gmin-stepping operating point.
      - medium
-     - The CMFB's amplifier share is mirrored 1:2, so the core's PMOS sources span 2.7 to 11.7 uA instead of 5 to 9.5 uA, and the reference sits at 0.49 VDDA for the NMOS cascodes' headroom (notes on the CMFB range under mismatch and on cascode headroom on the drawn core). The model bench still refuses a die whose common mode lies more than 0.3 V from the reference.
-     - The readout_error row at every corner over 10 samples, which counts a refused run as a failure: all 40 runs hold their common mode.
+     - None kept. Mirroring the CMFB amplifier's share 1:2 held all 40 samples but cost the NMOS cascodes their headroom at ss_hot, and a higher reference then broke test mode at ss_cold (note on the CMFB range under mismatch). The model bench refuses a die whose common mode lies more than 0.3 V from the reference.
+     - The readout_error row at every corner over 10 samples, which counts a refused run as a failure. Open, and listed.
    * - R4-3
      - A thermopile switch drawn 160 um wide instead of 16 um, a slipped decimal point, adds about 0.16° of input lag.
      - high
