@@ -21,30 +21,21 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, SKY130, junction areas and estimated wire loads). No part is drawn yet, and no figure comes from the model yet. The table was made by the `signoff run signoff/rotep.toml` of `make test` in a `.ci/run` on a clean clone of commit 9aa6f75, with an empty HOME. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Test mode runs without input noise.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist (parallel fingers merged and named as the schematic's devices, couplings under 1 fF moved to ground at both nets), with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of the same corner and die). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Test mode runs without input noise.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 1.59 | -0.97 | -0.11 | conv |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | conv |
-| decimated phase error, 2 mismatch samples (deg) | ±2 | | | | 0.74 / 0.74 | conv |
-| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / 1.41 / -0.47 | 0.47 / 0.00 / -0.47 | testmode |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.46 | 8.63 | 11.67 | 11.63 | noise |
-| wake-up from EN (us) | ≤ 100 | 6.5 | 7.3 | 7.3 | 5.7 | wakeup |
-| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.007 | -0.006 | -0.013 | wakeup |
-| analog supply current while converting (uA) | ≤ 400 | 131 | | | | supply |
-| power-down current (uA) | ≤ 1 | | | | 0.065 | powerdown |
-| CMFB phase margin (deg) | ≥ 45 | 78.3 | 79.5 | 79.3 | 75.8 | loops |
-| worst booster phase margin (deg) | ≥ 45 | 78.3 | 78.8 | 79.7 | 76.9 | loops |
-| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 4.8 / 0 | 4.6 / 0 | 2.8 / 0 | startup |
-| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | -1.99 to 1.51 | -2.77 to 2.00 | offset |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.165 | 0.153 | 0.163 | 0.149 | inputpole |
-| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 87.9 | 70.5 | 66.2 | 66.8 | headroom |
-| integrator leak time constant (ms) | ≥ 10 | 758 | 1130 | 618 | 324 | leak |
-| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
-| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 | | | | flow |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+@TABLE@
 
-The three planted faults (CMFB compensation slip, TSQ not inverted, start-up device missing) were each caught. The readout error, resolution and model agreement rows wait for the Python model, and everything that is not met or not built is listed in signoff/pending, which CI prints. Test mode at ss_hot reads two counts low at CODE 12 and 18, which is the quantization bound of two halves of 64 windows (one count of 0.70° a half) and leaves 0.12° of margin at CODE 12.
+| figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+@CORETABLE@
+
+@NOTES@
+
+![Layout of rotep_core](doc/rotep_core_layout.png)
+
+The picture is drawn by `make layout` (layout/rotep_core.py) from the same shapes as the GDS, which is not committed. The input pair is two rows of eight 60 um fingers, AABBBBAA over BBAAAABB, with tied dummies at the ends in n-wells on the common source. The folding sinks and their resistors are interdigitated ABBA with dummies, each chopper and each set of booster gate switches is one diffusion of four fingers in a ring, and the PMOS cascodes keep their own wells. Every net rises into the channel above its row on metal 2 and runs on its own metal-3 track, with side a and side b mirrored about two ground shields, and nets that leave their row run on metal-4 spines on the right. The datasheet (doc/datasheet.md) holds the same figures with their plots, the pins and the timing.
 
 Sweeps outside CI, each printed by its make target:
 
@@ -53,12 +44,15 @@ Sweeps outside CI, each printed by its make target:
 | `make mismatch`, 10 samples each at ss_hot and ff_hot | 3df18a1 | every sample within ±2°: mean -0.03°, sigma 0.83°, from -1.83° (ss_hot) to +0.74° |
 | `make dr9`, 2 samples at ss_cold | 3df18a1 | 0.86° on both, highest integrator output 0.79 V on either side |
 | `make dr4`, 20 noise seeds at ss_hot | e0eaa1d | mean -0.20°, sigma 0.55°, from -0.97° to +0.74° |
+| `make dr3`, the model at ss_hot with two noise seeds | 16474b8 | readout_error_c 0.3561 °C with both seeds |
+| `make dr7`, the model in test mode at CODE 18 over 2 × 16384 windows | 16474b8 | 90.00000° |
+| `make dr10`, 50 seeds with the readout's noise at zero | 16474b8 | 0.0478 °C rms, 6.7% under the 0.0512 °C of analysis |
 
-The mismatch and DR9 runs were made before the noise split counted the bias and the CMFB with the chopped devices, so each sample carried a readout noise source sized from an estimate of up to 44 nV/rtHz instead of about 11.7. The DR4 run was made before the boosters and the CMFB loads were resized for the crossed corners.
+The mismatch, DR9 and DR4 runs were made on the schematic before the core was drawn, and the DR3, DR7 and DR10 runs on the schematic core before its boosters were changed.
 
-Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on commit 8a2a727 (headroom, loops, noise, leak, start-up, wake-up, input pole and the comparator, drivers and input block benches). Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). The boosters and the CMFB loads were then resized, and the headroom and noise benches were run again at the crossed corners. Only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open.
+Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on the schematic at commit 8a2a727. Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). After the resizing that followed, only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open. They have not been run again on the drawn core.
 
-That `.ci/run` took 19.8 minutes and 139.1 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores. A second `.ci/run` on a clean clone of commit c1d567b, which changes only the controller bench's code layout and the documents, gave the same figures in 23.1 minutes and 159.7 CPU-minutes, with one conversion of `make typ` running beside it for its first minutes. A third, on a clean clone of commit d80a293 with nothing beside it, gave the same figures in 24.8 minutes and 172.0 CPU-minutes. The CPU time of the same run thus varies from 139 to 172 CPU-minutes on this machine, under the 180 that a 2-core machine can finish in 120 minutes but with little margin. The plan's target of 120 CPU-minutes for this stage is not met. A conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4, against 5, and the open item stands in signoff/pending.
+@CPU@
 
 ## Use
 
@@ -67,20 +61,21 @@ Two commands do all the set-up and the work:
     make typ TEMP=70     # one conversion of the whole readout at tt and 70 °C, printing the decoded phase and its error
     make test            # pytest, then signoff run on every configuration, then the open items
 
-`make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
+`make layout` draws the core and its picture, `make model` runs the model bench at tt, `make master` rebuilds the master curve, `make datasheet` redraws the datasheet's plots from the last signoff run, and `make dr3`, `make dr7` and `make dr10` run the model's design-review cases. `make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, SKY130 under PDK_ROOT, Python 3 with the packages in requirements.txt, GNU time, and the sign-off command `signoff`. Sign-off is decided by `signoff run`, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, Magic, netgen, KLayout, SKY130 under PDK_ROOT, Python 3 with the packages in requirements.txt, GNU time, and the sign-off command `signoff`. Sign-off is decided by `signoff run`, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, and rotep_analog, the top that only instantiates them |
+| layout/ | the core's layout script (gdstk) and the reduction of its extraction |
 | rtl/ | the controller, its d_cosim wrapper and its timing constraints |
 | benches/ | ngspice benches, the bench ETF, the whole-readout harness, the logic and flow scripts, and the sweep configurations in benches/sweeps |
-| rotep/ | measurement code: decoders, noise split, ETF formulas, Fourier extraction, seeded noise, conversion runs, sweep statistics |
+| rotep/ | the model and its block runs, the master curve and its generator, measurement code (decoders, noise split, ETF formulas, Fourier extraction, seeded noise, conversion runs, sweep statistics) and the datasheet's plots |
 | tests/ | pytest tests, the controller's SystemVerilog benches, test inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the controller manual, the design review table and one note for each design failure met |
+| doc/ | the datasheet, the model and controller manuals, the design review table and one note for each design failure met |
