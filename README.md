@@ -21,17 +21,38 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist (parallel fingers merged and named as the schematic's devices, couplings under 1 fF moved to ground at both nets), with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of the same corner and die). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Test mode runs without input noise.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist (parallel fingers merged and named as the schematic's devices, couplings under 1 fF moved to ground at both nets), with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of the same corner and die). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit ca6fd6d with an empty HOME. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Test mode runs without input noise.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-@TABLE@
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | 1.59 | -0.11 | extracted core |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | extracted core |
+| decimated phase error, 2 mismatch samples (deg) | ±2 | | | | -0.11 / -0.11 | extracted core |
+| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 1.70 (missed) | 0.00 | model and extracted core |
+| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / -0.70 / -1.88 | 0.47 / 0.00 / -0.47 | extracted core |
+| readout error, mean ± 3 sigma of the samples that keep their common mode (°C) | ±0.2 | -0.28 to 0.27 (9 of 10) | -0.09 to 0.36 (7 of 10) | -0.26 to 0.51 (9 of 10) | -0.28 to 0.24 (10 of 10) | model |
+| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.059 | 0.066 | 0.066 | 0.049 | model |
+| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) | | 0.271 | 0.271 | 0.271 | 0.271 | model |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.39 | 11.00 | 10.68 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 6.8 | 7.7 | 7.5 | 5.9 | extracted core |
+| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.003 | -0.005 | -0.004 | -0.007 | extracted core |
+| analog supply current while converting (uA) | ≤ 400 | 148 |  |  |  | extracted core |
+| power-down current (uA) | ≤ 1 |  |  |  | 0.068 | extracted core |
+| CMFB phase margin (deg) | ≥ 45 | 77.3 | 78.4 | 78.1 | 74.7 | extracted core |
+| worst booster phase margin (deg) | ≥ 45 | 63.2 | 63.5 | 66.2 | 60.6 | extracted core |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 4.9 / 0 | 4.6 / 0 | 2.8 / 0 | extracted core |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | -1.83 to 2.14 | -2.85 to 3.14 | extracted core |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.187 | 0.175 | 0.204 | 0.219 | extracted core |
+| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 89.9 | 72.0 | 53.0 | 69.4 | extracted core |
+| integrator leak time constant (ms) | ≥ 10 | 861 | 1297 | 707 | 351 | extracted core |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
+| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 | | | | logic |
 
 | figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 @CORETABLE@
 
-@NOTES@
+The model agreement at ss_hot (one count in each half) and the readout error miss their limits and stand in signoff/pending. The readout error comes from the front end's lag beyond the input pole, which the boosters' higher gain at f_drive cut to about half (note on front-end lag), and from the CMFB's span, with which 5 of the 40 model dies lose their integrator common mode and are refused, so the row has no statistic (note on the CMFB range under mismatch). The resolution row is a stretch row, printed as unmet, because the ETF's Johnson noise alone gives about 0.05 °C rms at 125 °C. Test mode at ss_hot reads two counts low at CODE 12 and 24, which is the quantization bound of two halves of 64 windows (one count of 0.70° a half). The planted faults cmfb_compensation_slip, tsq_not_inverted and startup_device_missing are caught in signoff/rotep.toml and cascode_gate_swapped by LVS in signoff/rotep_core.toml. input_switch_oversized moves the readout error by about 0.7 °C but cannot be counted while the row fails without it, and stands in the pending list.
 
 ![Layout of rotep_core](doc/rotep_core_layout.png)
 

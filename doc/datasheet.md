@@ -17,11 +17,11 @@ Every conversion runs in two halves of opposite polarity. The second half invert
 | rotep_drivers | buffers from the controller to the switches and the comparator clock |
 | rotep_ctrl | controller (SystemVerilog): timing, decimation, chop inversion, wake-up and test mode |
 
-The analog top rotep_analog instantiates the first seven blocks and nothing else. The core is drawn, and its layout measures 142 × 400 um. The other analog blocks are schematics, and the controller is synthesised to sky130hd standard cells.
+The analog top rotep_analog instantiates the first seven blocks and nothing else. The core is drawn, and its layout measures 142 × 412 um. The other analog blocks are schematics, and the controller is synthesised to sky130hd standard cells.
 
 ![Layout of rotep_core](rotep_core_layout.png)
 
-The core layout above is drawn by layout/rotep_core.py (`make layout`). The input pair is an ABBA array with dummies, the folding sinks and cascodes are interdigitated, and each chopper is one diffusion whose switches see the same neighbours.
+The core layout above is drawn by layout/rotep_core.py (`make layout`). The input pair is two rows of eight fingers, AABBBBAA over BBAAAABB, with tied dummies at the ends. The folding sinks and their resistors are interdigitated ABBA with dummies, and each chopper and each set of booster gate switches is one diffusion of four fingers in a ring, so that every switch sees the same neighbours.
 
 ## Pins
 
@@ -165,71 +165,44 @@ A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 driv
 
 <!-- results tables begin -->
 
-The figures below come from separate `signoff sim` runs on the files of commit 845840d, whose circuit is that of commit 2ebe000, each with `-j 1` and its own output folder. The controller's timing comes from the CI run of commit 9aa6f75, and the RTL has not changed since. Runs L and M simulate the core's schematic to compare.
+The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit ca6fd6d on a clean clone. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow.
 
-| run | command |
-|---|---|
-| A | `signoff sim signoff/rotep.toml model` |
-| B | `signoff sim signoff/rotep.toml conv --corner tt --at temp=-40,27,125 --samples 0` |
-| C | `signoff sim signoff/rotep.toml conv --corner ss_cold --at temp=-40 --samples 0`, and the same at ss_hot and 125 °C |
-| D | `signoff sim signoff/rotep.toml conv --corner ff_hot --at temp=125 --samples 2` |
-| E | `signoff sim signoff/rotep.toml testmode --samples 0` |
-| F | `signoff sim signoff/rotep.toml noise headroom leak inputpole startup wakeup --samples 0` |
-| G | `signoff sim signoff/rotep.toml loops supply powerdown --samples 0` |
-| H | `signoff sim signoff/rotep.toml offset` |
-| I | `signoff sim signoff/rotep_core.toml noise` |
-| J | `signoff sim signoff/rotep.toml logic` |
-| K | `signoff run signoff/rotep.toml` in the `.ci/run` of commit 9aa6f75 |
-| L | `signoff sim signoff/rotep.toml leak headroom --corner ss_hot,ff_hot --schematic --samples 0` |
-| M | `signoff sim signoff/rotep.toml loops --corner ss_hot --schematic --samples 0` |
-
-| figure | limit | tt | ss_cold | ss_hot | ff_hot | source | run |
-|---|---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.97 | -0.11 | extracted | B, C, D |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | extracted | B |
-| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model, extracted | B, C, D |
-| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / 0.70 / -0.47 | 0.47 / 0.00 / -0.47 | extracted | E |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.47 | 8.63 | 11.69 | 11.64 | extracted | F |
-| input noise at f_drive, core from Magic's full netlist (nV/rtHz, estimate) | ≤ 15 | 9.47 | 8.64 | 11.70 | 11.64 | extracted | I |
-| wake-up from EN (us) | ≤ 100 | 5.8 | 6.5 | 6.7 | 5.3 | extracted | F |
-| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.003 | -0.005 | -0.004 | -0.007 | extracted | F |
-| analog supply current while converting (uA) | ≤ 400 | 131 | | | | extracted | G |
-| power-down current (uA) | ≤ 1 | | | | 0.064 | extracted | G |
-| CMFB phase margin (deg) | ≥ 45 | 61.7 | 63.9 | 103.5 | 99.1 | extracted | G |
-| worst booster phase margin (deg) | ≥ 45 | 71.5 | 73.0 | 75.5 | 70.1 | extracted | G |
-| bias start-up after a 1 us / 1 ms supply ramp (us) | ≤ 100 | 3.9 / 0 | 5.1 / 0 | 4.7 / 0 | 3.0 / 0 | extracted | F |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.186 | 0.175 | 0.203 | 0.210 | extracted | F |
-| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 87.9 | 76.3 | 36.1 (missed) | 66.8 | extracted | F |
-| integrator leak time constant (ms) | ≥ 10 | 752 | 1137 | 0.28 (missed) | 0.45 (missed) | extracted | F |
-
-| figure | limit | corner | result | source | run |
-|---|---|---|---|---|---|
-| readout error, mean ± 3 sigma of 10 samples (°C) | ±0.2 | tt | -0.74 to 0.86 (missed) | model | A |
-| | | ss_cold | -0.79 to 1.41 (missed) | model | A |
-| | | ss_hot | -0.70 to 1.58 (missed) | model | A |
-| | | ff_hot | -0.73 to 0.55 (missed) | model | A |
-| offset current, input shorted, mean ± 3 sigma of 10 samples (nA) | ±5 | ss_hot | -3.02 to 3.32 | extracted | H |
-| | | ff_hot | -4.26 to 4.49 | extracted | H |
-| decimated phase error, 2 samples (deg) | ±2 | ff_hot | -0.11 / 0.74 | extracted | D |
-
-| nominal die at 125 °C | limit | tt | ss | ff | source | run |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| readout error (°C) | | -0.011 | 0.355 | -0.119 | model | A |
-| ETF spread, r one sigma (15 nm) long (°C) | | 0.285 | 0.261 | 0.285 | model | A |
-| resolution at 1 mW and 1 S/s (°C rms) | ≤ 0.05, stretch | 0.057 (missed) | 0.043 | 0.058 (missed) | model | A |
-| readout input noise (nV/rtHz, estimate) | | 11.4 | 11.7 | 11.6 | model | A |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | 1.59 | -0.11 | extracted core |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | extracted core |
+| decimated phase error, 2 mismatch samples (deg) | ±2 | | | | -0.11 / -0.11 | extracted core |
+| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 1.70 (missed) | 0.00 | model and extracted core |
+| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / -0.70 / -1.88 | 0.47 / 0.00 / -0.47 | extracted core |
+| readout error, mean ± 3 sigma of the samples that keep their common mode (°C) | ±0.2 | -0.28 to 0.27 (9 of 10) | -0.09 to 0.36 (7 of 10) | -0.26 to 0.51 (9 of 10) | -0.28 to 0.24 (10 of 10) | model |
+| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.059 | 0.066 | 0.066 | 0.049 | model |
+| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) | | 0.271 | 0.271 | 0.271 | 0.271 | model |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.39 | 11.00 | 10.68 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 6.8 | 7.7 | 7.5 | 5.9 | extracted core |
+| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.003 | -0.005 | -0.004 | -0.007 | extracted core |
+| analog supply current while converting (uA) | ≤ 400 | 148 |  |  |  | extracted core |
+| power-down current (uA) | ≤ 1 |  |  |  | 0.068 | extracted core |
+| CMFB phase margin (deg) | ≥ 45 | 77.3 | 78.4 | 78.1 | 74.7 | extracted core |
+| worst booster phase margin (deg) | ≥ 45 | 63.2 | 63.5 | 66.2 | 60.6 | extracted core |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 4.9 / 0 | 4.6 / 0 | 2.8 / 0 | extracted core |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | -1.83 to 2.14 | -2.85 to 3.14 | extracted core |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.187 | 0.175 | 0.204 | 0.219 | extracted core |
+| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 89.9 | 72.0 | 53.0 | 69.4 | extracted core |
+| integrator leak time constant (ms) | ≥ 10 | 861 | 1297 | 707 | 351 | extracted core |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
+| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 | | | | logic |
 
-| controller | limit | result | source | run |
+| figure from the drawn core alone (Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+@CORETABLE@
+
+| nominal die at 125 °C | tt | ss | ff | netlist |
 |---|---|---|---|---|
-| bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | J |
-| worst slack at the slow / fast corner (ns) | ≥ 0 | 0.253 / 0.117 | logic | K |
-| routing and rule violations | 0 | 0 | logic | K |
+| readout error (°C) | -0.014 | 0.143 | -0.031 | model |
+| ETF spread, r one sigma (15 nm) long (°C) | 0.271 | 0.271 | 0.271 | model |
+| resolution at 1 mW and 1 S/s (°C rms, stretch, at most 0.05) | 0.059 | 0.066 | 0.049 | model |
 
-The ss column of the nominal die serves both ss_cold and ss_hot, because both run the ss process at 1.62 V and 125 °C there. The resolution row is printed as unmet and gates nothing, because the ETF's Johnson noise alone gives 0.0515 °C rms at 125 °C and 1 S/s with a square-wave CH1.
-
-Test mode at ss_hot counts two windows fewer than the other corners at CODE 12 and one fewer at CODE 18. A count is 0.70°, and each of the two halves of 64 windows can lose one, which leaves 0.12° of margin at CODE 12.
-
-The saturation margin at ss_hot is set by the NMOS cascodes. The same bench reads 36.1 mV with the core's schematic (run L), so the drawing is not the cause, and the cause has not been traced yet. In the leak bench the operating point of the extracted core at ss_hot and ff_hot settles with OUTP and OUTN 0.67 V and 0.88 V apart, where the boosters have lost their gain. With the core's schematic the same bench reads 587 ms and 315 ms (run L), and the model's block runs, which hold the integrator at zero differential, read 587 ms and 314 ms on the extracted core. The loops bench likewise gives the booster of the folding node fa a loop gain of only -1.1 dB and 4.3 dB at 1 kHz on the extracted core at ss_hot and ff_hot, against 65 dB with the core's schematic at ss_hot (run M), so the worst booster margin at those corners comes from the other three boosters. Neither miss stands in the pending list yet.
+The ss column of the nominal die serves both ss_cold and ss_hot, because both run the ss process at 1.62 V and 125 °C there. The readout-error row of the specification has no statistic, because 5 of its 40 dies (one at tt, three at ss_cold, one at ss_hot) lose the integrator's common mode and the model bench refuses them; the table gives mean ± 3 sigma over the dies that keep it. Test mode at ss_hot reads two counts low at CODE 12 and 24, the quantization bound of two halves of 64 windows (one count of 0.70° a half).
 
 <!-- results tables end -->
 
@@ -255,8 +228,10 @@ These items stand in the sign-off pending list, and no release is cut while one 
 
 | item | state |
 |---|---|
-| readout error | Missed at every corner (results above). The signal current lags the thermopile voltage by about 0.28° more than the input pole at tt, and mismatch spreads that lag by 0.060° (sigma) at tt and 0.088° at ss_hot in run A, which the master curve cannot hold (note "Front-end lag and the readout error"). |
-| CPU time of a CI run | A conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4 in the CI run of commit 9aa6f75, against 5, and the whole CI run 139 to 172 CPU-minutes in three runs, against the 120 planned (180 is the limit). |
+| readout error | Missed at every corner (results above). The signal current lags the thermopile voltage beyond the input pole, and the corners and mismatch spread that lag more than the master curve can hold. Raising the NMOS boosters' gain at f_drive halved the spread (note "Front-end lag and the readout error"). |
+| model agreement | At ss_hot the transistors count one less than the model in each half (1.70°); the other corners agree exactly. |
+| CMFB range under mismatch | The CMFB spans only 5 to 9.5 uA of PMOS source current, and 5 of the 40 model dies lose the integrator's common mode (note "CMFB range under mismatch"). |
+| CPU time of a CI run | The CI run of commit 5041a66 took 197.1 CPU-minutes on 8 cores, over the 180 limit. A conversion takes 5.6 to 8.7 CPU-minutes and a test-mode run about 6.7. |
 | test-mode noise | Test-mode runs carry no input noise, because with the ETF disconnected the bench has no place for an input-referred source ahead of the input pair. |
 | planted fault input_switch_oversized | The fault moves the model's readout error by about +0.7 °C at tt, but sign-off cannot count it while the row misses without the fault. |
-| crossed corners | Outside CI, the saturation margin with 0.25 V a side reads -82 mV at fs, 1.62 V and 125 °C, where the CMFB amplifier leaves saturation, and 11 mV at ff, 1.62 V and 125 °C, set by the core's NMOS cascodes. |
+| crossed corners | Outside CI and on the schematic before the core was drawn, the saturation margin with 0.25 V a side reads -82 mV at fs, 1.62 V and 125 °C, where the CMFB amplifier leaves saturation, and 11 mV at ff, 1.62 V and 125 °C, set by the core's NMOS cascodes. |

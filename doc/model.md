@@ -47,6 +47,8 @@ rotep/master_curve.csv holds the decoded phase of the model's noise-free LEN = 1
 
 ## Results
 
+The figures of this section were made on the core's schematic, before the core was drawn and before its NMOS boosters were changed. The figures on the drawn core stand in the README and the datasheet.
+
 Model bench over the readout_error row's runs (10 fixed-seed samples a corner) and the resolution row's nominal runs at 125 °C, commit 16474b8:
 
 | corner | readout error, mean (°C) | sigma (°C) | mean ± 3 sigma (°C) | lag, mean and sigma (deg) |
