@@ -186,7 +186,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - Offset and noise of the drawn core against the schematic at ss_hot and ff_hot.
      - medium
      - None needed: both rows hold.
-     - Core noise on Magic's full netlist (signoff/rotep_core.toml, commit 1b1a3af): 11.70 and 11.64 nV/rtHz at ss_hot and ff_hot, against 11.67 and 11.63 on the schematic with estimated wire loads. Offset current over 10 mismatch samples on the reduced netlist (`signoff sim signoff/rotep.toml offset`, commit 1b1a3af): 3 sigma from -2.99 to 3.32 nA at ss_hot and from -4.25 to 4.48 nA at ff_hot, against -1.99 to 1.51 and -2.77 to 2.01 nA on the schematic. Sigma grew from 0.58 to 1.05 nA and from 0.80 to 1.46 nA. The two netlists list their devices in another order, so their samples are different dies and cannot be compared one by one; the row holds with 0.5 nA to spare at ff_hot.
+     - Core noise on Magic's full netlist (signoff/rotep_core.toml in the `.ci/run` of commit ca6fd6d): 11.02 and 10.68 nV/rtHz at ss_hot and ff_hot, against 11.67 and 11.63 on the schematic with estimated wire loads in the CI run of commit 9aa6f75, before the boosters were changed. Offset current over 10 mismatch samples on the reduced netlist in the same CI run: 3 sigma from -1.83 to 2.14 nA at ss_hot and from -2.85 to 3.14 nA at ff_hot, against -1.99 to 1.51 and -2.77 to 2.01 nA on the schematic (9aa6f75). The two netlists list their devices in another order, so their samples are different dies and cannot be compared one by one.
    * - R4-1
      - The integrator current lags the thermopile voltage by 0.28° more than the input pole at tt and 27 °C, 0.49° at ss_hot, and mismatch spreads the lag by 0.036° (sigma) at tt. The folding nodes swing in quadrature at 85 kHz, where the NMOS boosters have little gain left, and the input pair's output conductance (gm/gds of 20) turns that swing into quadrature current. The master curve holds the nominal lag, but its spread alone gives a readout error of −0.49 to 0.49 °C (mean ± 3 sigma) at tt and up to 1.09 °C at ss_hot.
      - high

@@ -314,9 +314,10 @@ def main(argv=None):
         inputs = gather(args.runs)
         curve = master.load()
         conversions = conversion_errors(inputs.values)
-        corners = [corner for corner in CORNERS if any(item.row == "readout_error" and item.corner == corner for item in inputs.values)]
+        # a die that lost its common mode wrote no parameters, so the row may have no statistic
+        corners = [corner for corner in CORNERS if any(die.corner == corner and die.sample for die in inputs.dice)]
         if not corners:
-            raise DatasheetError("values.csv has no readout_error row")
+            raise DatasheetError("the model bench left no mismatch sample with its parameters")
         by_corner = {corner: readout_errors(dice, curve) for corner, dice in samples_by_corner(inputs.dice, corners).items()}
         wakeup_us = find(inputs.values, "wakeup_time", "tt")
     except (DatasheetError, master.MasterError, model.ModelError) as error:

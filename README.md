@@ -50,7 +50,8 @@ The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four
 
 | figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-@CORETABLE@
+| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.40 | 11.02 | 10.68 | extracted core (Magic) |
+| core area, DRC and LVS | | 58506 um², Magic and KLayout clean, LVS match | | | | layout |
 
 The model agreement at ss_hot (one count in each half) and the readout error miss their limits and stand in signoff/pending. The readout error comes from the front end's lag beyond the input pole, which the boosters' higher gain at f_drive cut to about half (note on front-end lag), and from the CMFB's span, with which 5 of the 40 model dies lose their integrator common mode and are refused, so the row has no statistic (note on the CMFB range under mismatch). The resolution row is a stretch row, printed as unmet, because the ETF's Johnson noise alone gives about 0.05 °C rms at 125 °C. Test mode at ss_hot reads two counts low at CODE 12 and 24, which is the quantization bound of two halves of 64 windows (one count of 0.70° a half). The planted faults cmfb_compensation_slip, tsq_not_inverted and startup_device_missing are caught in signoff/rotep.toml and cascode_gate_swapped by LVS in signoff/rotep_core.toml. input_switch_oversized moves the readout error by about 0.7 °C but cannot be counted while the row fails without it, and stands in the pending list.
 
@@ -73,7 +74,7 @@ The mismatch, DR9 and DR4 runs were made on the schematic before the core was dr
 
 Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on the schematic at commit 8a2a727. Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). After the resizing that followed, only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open. They have not been run again on the drawn core.
 
-@CPU@
+That `.ci/run` took 28.3 minutes and 187.8 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes. The run before it, on commit 5041a66 with the same circuit, took 197.1. The 21 whole-readout runs (nine conversions and twelve test-mode runs) take about 143 of them, at 5.6 to 8.7 CPU-minutes a conversion and about 6.7 a test-mode run; the CPU time stands open in signoff/pending. The reduced extraction of the core ran faster than its schematic (59 against 74 CPU-seconds for the first 150 us of a conversion), so the drawn core itself adds no time.
 
 ## Use
 

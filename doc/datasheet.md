@@ -194,7 +194,8 @@ The figures below come from the `signoff run signoff/rotep.toml` and `signoff ru
 
 | figure from the drawn core alone (Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-@CORETABLE@
+| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.40 | 11.02 | 10.68 | extracted core (Magic) |
+| core area, DRC and LVS | | 58506 um², Magic and KLayout clean, LVS match | | | | layout |
 
 | nominal die at 125 °C | tt | ss | ff | netlist |
 |---|---|---|---|---|
@@ -208,7 +209,7 @@ The ss column of the nominal die serves both ss_cold and ss_hot, because both ru
 
 ## Plots
 
-`make datasheet` (rotep/datasheet.py) writes the three plots below from the last `signoff run signoff/rotep.toml` (build/signoff/rotep) and the model. It reads spec/values.csv, the parameters that the model bench wrote for every die (spec/model/*/parameters.json) and the waveform that the wakeup bench wrote at tt, and it fails without writing a plot when any of them is missing. The plots committed here were written by `python3 -m rotep.datasheet` from the folders of runs A, B and F, because no whole signoff run of this commit exists yet.
+`make datasheet` (rotep/datasheet.py) writes the three plots below from the last `signoff run signoff/rotep.toml` (build/signoff/rotep) and the model. It reads spec/values.csv, the parameters that the model bench wrote for every die (spec/model/*/parameters.json) and the waveform that the wakeup bench wrote at tt, and it fails without writing a plot when any of them is missing. The plots committed here were written by `python3 -m rotep.datasheet` from the signoff run folder of the `.ci/run` of commit ca6fd6d. The model bench refused five dies whose integrator lost its common mode, and they wrote no parameters, so the readout-error plot shows the dies that keep it.
 
 ![Decoded phase against temperature](datasheet_phase.png)
 
@@ -231,7 +232,7 @@ These items stand in the sign-off pending list, and no release is cut while one 
 | readout error | Missed at every corner (results above). The signal current lags the thermopile voltage beyond the input pole, and the corners and mismatch spread that lag more than the master curve can hold. Raising the NMOS boosters' gain at f_drive halved the spread (note "Front-end lag and the readout error"). |
 | model agreement | At ss_hot the transistors count one less than the model in each half (1.70°); the other corners agree exactly. |
 | CMFB range under mismatch | The CMFB spans only 5 to 9.5 uA of PMOS source current, and 5 of the 40 model dies lose the integrator's common mode (note "CMFB range under mismatch"). |
-| CPU time of a CI run | The CI run of commit 5041a66 took 197.1 CPU-minutes on 8 cores, over the 180 limit. A conversion takes 5.6 to 8.7 CPU-minutes and a test-mode run about 6.7. |
+| CPU time of a CI run | The CI runs of commits 5041a66 and ca6fd6d took 197.1 and 187.8 CPU-minutes on 8 cores, over the 180 limit. A conversion takes 5.6 to 8.7 CPU-minutes and a test-mode run about 6.7. |
 | test-mode noise | Test-mode runs carry no input noise, because with the ETF disconnected the bench has no place for an input-referred source ahead of the input pair. |
 | planted fault input_switch_oversized | The fault moves the model's readout error by about +0.7 °C at tt, but sign-off cannot count it while the row misses without the fault. |
 | crossed corners | Outside CI and on the schematic before the core was drawn, the saturation margin with 0.25 V a side reads -82 mV at fs, 1.62 V and 125 °C, where the CMFB amplifier leaves saturation, and 11 mV at ff, 1.62 V and 125 °C, set by the core's NMOS cascodes. |
