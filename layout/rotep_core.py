@@ -245,16 +245,16 @@ def core_rows():
     """Rows from the bottom up. Each row is a list of items; the matched groups are written out."""
     n, p = "n", "p"
 
-    # folding sinks ABBA in four two-finger diffusions, dummies at the ends, with their switches and the NMOS cascodes
+    # folding sinks ABBA in four four-finger diffusions, dummies at the ends, with their switches and the NMOS cascodes
     sinks = [
-        mos(n, 2, 44, ["rsa", "rsa", "fa", "rsa"], ["~", "VBNS", "VBNS"], "VSSA", lvt=False),
-        mos(n, 2, 44, ["rsb", "fb", "rsb"], ["VBNS", "VBNS"], "VSSA", lvt=False),
-        mos(n, 2, 44, ["rsb", "fb", "rsb"], ["VBNS", "VBNS"], "VSSA", lvt=False),
-        mos(n, 2, 44, ["rsa", "fa", "rsa", "rsa"], ["VBNS", "VBNS", "~"], "VSSA", lvt=False),
+        mos(n, 2, 60, ["rsa", "rsa", "fa", "rsa", "fa", "rsa"], ["~", "VBNS", "VBNS", "VBNS", "VBNS"], "VSSA", lvt=False),
+        mos(n, 2, 60, ["rsb", "fb", "rsb", "fb", "rsb"], ["VBNS"] * 4, "VSSA", lvt=False),
+        mos(n, 2, 60, ["rsb", "fb", "rsb", "fb", "rsb"], ["VBNS"] * 4, "VSSA", lvt=False),
+        mos(n, 2, 60, ["rsa", "fa", "rsa", "fa", "rsa", "rsa"], ["VBNS", "VBNS", "VBNS", "VBNS", "~"], "VSSA", lvt=False),
         mos(n, 0.15, 44, ["wsa", "VSSA"], ["PDB"], "VSSA", lvt=False),
         mos(n, 0.15, 44, ["wsb", "VSSA"], ["PDB"], "VSSA", lvt=False),
-        mos(n, 0.5, 40, ["sa", "OUTN", "sa"], ["ga", "ga"], "VSSA", lvt=False),
-        mos(n, 0.5, 40, ["sb", "OUTP", "sb"], ["gb", "gb"], "VSSA", lvt=False),
+        mos(n, 0.35, 60, ["sa", "OUTN", "sa"], ["ga", "ga"], "VSSA", lvt=False),
+        mos(n, 0.35, 60, ["sb", "OUTP", "sb"], ["gb", "gb"], "VSSA", lvt=False),
     ]
 
     # input pair, 2 x 8 fingers: AABBBBAA over BBAAAABB, dummies at both ends
@@ -271,15 +271,15 @@ def core_rows():
                   mos(p, 0.25, 60, ["nt", "VDDA"], ["PDX"], "VDDA", lvt=False),
                   mos(p, 2, 48, ["nt", "cs", "nt", "cs"], ["vbpt", "vbpt", "vbpt"], "VDDA")]
     lower_pair = [pair_row("INN", "INP"),
-                  mos(p, 0.5, 60, ["ta", "OUTN", "ta"], ["ha", "ha"], "ta"),
-                  mos(p, 0.5, 60, ["tb", "OUTP", "tb"], ["hb", "hb"], "tb")]
+                  mos(p, 0.5, 60, ["ta", "OUTN", "ta", "OUTN", "ta"], ["ha"] * 4, "ta"),
+                  mos(p, 0.5, 60, ["tb", "OUTP", "tb", "OUTP", "tb"], ["hb"] * 4, "tb")]
 
     # PMOS sources, CH2 and its booster switches, CH1 and the NMOS booster switches, clamps
     switches = [
-        mos(p, 0.15, 10, ["wpa", "VDDA"], ["PDX"], "VDDA", lvt=False),
-        mos(p, 2, 20, ["pa", "rpa"], ["VCMFB"], "VDDA"),
-        mos(p, 2, 20, ["rpb", "pb"], ["VCMFB"], "VDDA"),
-        mos(p, 0.15, 10, ["VDDA", "wpb"], ["PDX"], "VDDA", lvt=False),
+        mos(p, 0.15, 20, ["wpa", "VDDA"], ["PDX"], "VDDA", lvt=False),
+        mos(p, 1, 60, ["pa", "rpa", "pa"], ["VCMFB", "VCMFB"], "VDDA"),
+        mos(p, 1, 60, ["pb", "rpb", "pb"], ["VCMFB", "VCMFB"], "VDDA"),
+        mos(p, 0.15, 20, ["VDDA", "wpb"], ["PDX"], "VDDA", lvt=False),
         mos(p, 0.35, 8, ["ta", "pa", "tb", "pb", "ta"], ["C2B", "C2", "C2B", "C2"], "VDDA"),
         mos(n, 0.15, 4, ["fa", "sa", "fb", "sb", "fa"], ["C1", "C1B", "C1", "C1B"], "VSSA", lvt=False),
         mos(p, 0.35, 2, ["ga", "ba", "gb", "bb", "ga"], ["C1B", "C1", "C1B", "C1"], "VDDA"),
@@ -299,12 +299,12 @@ def core_rows():
     # references, fold bleed and the four boosters
     def nmos_booster(side, fold):
         return [
-            mos(p, 0.15, 1, [f"un{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
-            mos(p, 2, 24, [f"tn{side}", f"un{side}"], ["VBP"], "VDDA"),
-            mos(p, 1, 12, [f"dn{side}", f"tn{side}", f"en{side}"], [fold, "vrn"], "VDDA"),
-            mos(n, 6, 18, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
-            mos(n, 2, 12, [f"b{side}", "VSSA"], [f"en{side}"], "VSSA"),
-            mos(p, 2, 8, [f"b{side}", f"wln{side}"], ["VBP"], "VDDA"),
+            mos(p, 0.15, 2, [f"un{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
+            mos(p, 2, 24, [f"un{side}", f"tn{side}", f"un{side}"], ["VBP", "VBP"], "VDDA"),
+            mos(p, 1, 24, [f"dn{side}", f"tn{side}", f"en{side}"], [fold, "vrn"], "VDDA"),
+            mos(n, 6, 36, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
+            mos(n, 2, 24, [f"b{side}", "VSSA"], [f"en{side}"], "VSSA"),
+            mos(p, 2, 16, [f"b{side}", f"wln{side}"], ["VBP"], "VDDA"),
             mos(p, 0.15, 1, [f"wln{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
         ]
 
@@ -320,7 +320,7 @@ def core_rows():
         ]
 
     references = [
-        mos(n, 1, 2.3, ["VDDA", "vrn"], ["VBNS"], "VSSA"),
+        mos(n, 1, 2.7, ["VDDA", "vrn"], ["VBNS"], "VSSA"),
         mos(n, 2, 1, ["vrn", "vwn"], ["VBN"], "VSSA", lvt=False),
         mos(n, 0.15, 1, ["vwn", "VSSA"], ["PDB"], "VSSA", lvt=False),
         mos(p, 0.15, 1, ["vwp", "VDDA"], ["PDX"], "VDDA", lvt=False),
@@ -333,10 +333,10 @@ def core_rows():
     ]
 
     # sink resistors ABBA with dummies, PMOS source resistors ABBA, the tail RC and the zero resistors
-    sink_res = resistors([(1, 5.82, "VSSA", "VSSA"), (1, 5.82, "rsa", "x"), (1, 5.82, "rsb", "x"),
-                          (1, 5.82, "wsb", "x"), (1, 5.82, "wsa", "x"), (1, 5.82, "VSSA", "VSSA")],
+    sink_res = resistors([(4, 10.96, "VSSA", "VSSA"), (4, 10.96, "rsa", "x"), (4, 10.96, "rsb", "x"),
+                          (4, 10.96, "wsb", "x"), (4, 10.96, "wsa", "x"), (4, 10.96, "VSSA", "VSSA")],
                          joints=[((1, "bottom"), (4, "bottom")), ((2, "bottom"), (3, "bottom"))])
-    source_res = resistors([(1, 18.065, "wpa", "x"), (1, 18.065, "wpb", "x"), (1, 18.065, "rpb", "x"), (1, 18.065, "rpa", "x")],
+    source_res = resistors([(2, 12.8, "wpa", "x"), (2, 12.8, "wpb", "x"), (2, 12.8, "rpb", "x"), (2, 12.8, "rpa", "x")],
                            joints=[((0, "bottom"), (3, "bottom")), ((1, "bottom"), (2, "bottom"))])
     tail_res = resistors([(0.35, 19.655, "VBP" if k == 0 else "vbpt" if k == 7 else "x", "x") for k in range(8)],
                          joints=[((k, "bottom" if k % 2 == 0 else "top"), (k + 1, "bottom" if k % 2 == 0 else "top")) for k in range(7)])
@@ -346,7 +346,7 @@ def core_rows():
                            joints=[((0, "bottom"), (1, "bottom")), ((1, "top"), (2, "top")), ((2, "bottom"), (3, "bottom"))])
                  for first, last in (("zpa", "epa"), ("zpb", "epb"))]
 
-    tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(21, "ba", "zna"), mim(21, "bb", "znb"),
+    tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(17, "ba", "zna"), mim(17, "bb", "znb"),
                                mim(17, "qa", "zpa"), mim(17, "qb", "zpb")]
     return [
         sinks + [sink_res, source_res],

@@ -9,9 +9,10 @@ xrd1 wd vref VSSA sky130_fd_pr__res_high_po w=0.35 l=640
 xrd2 vref VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=567
 
 * followers, body tied to source in an isolated p-well, 1.5 uA each
-xfp VDDA OUTP sp sp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfn VDDA OUTN sn sn sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfr VDDA vref sr sr sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 80 um wide, so that their sinks keep 50 mV of margin at ss_cold with the outputs 0.3 V low
+xfp VDDA OUTP sp sp sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xfn VDDA OUTN sn sn sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xfr VDDA vref sr sr sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xip sp VBN wip VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xin sn VBN win VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
 xir sr VBN wir VSSA sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
@@ -23,26 +24,28 @@ xwir wir PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xrsp sp cms VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 xrsn sn cms VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 
-* error amplifier, 2.25 uA tail
-xwe we PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xte es VBP we VDDA sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 nf=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xea da cms es es sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xeb db sr es es sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* error amplifier, 4.5 uA tail
+xwe we PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xte es VBP we VDDA sky130_fd_pr__pfet_01v8_lvt w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xea da cms es es sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xeb db sr es es sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* half-size replica of a core PMOS source, fixed part plus the amplifier's share
-xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=1 ad=3.63 as=3.63 pd=25.58 ps=25.58
-xwfx wfx PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwr wr PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrr wr rr VSSA sky130_fd_pr__res_high_po w=1 l=75.7
-xmr VCMFB VCMFB rr VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half-size replica of a core PMOS source, fixed part plus the amplifier's share mirrored 1:3
+* Most of the replica's current comes through the amplifier, so 1 uA of needed current moves the
+* common mode by about 8 mV. The mirror runs at 4 um length against its mismatch.
+xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xwfx wfx PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xwr wr PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrr wr rr VSSA sky130_fd_pr__res_high_po w=2 l=54.9
+xmr VCMFB VCMFB rr VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xpu VCMFB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* common-mode loop compensation, 2 pF a side
-xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* common-mode loop compensation, 8 pF a side
+xcp OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=4
+xcn OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 m=4
 
 * power-down levels: outputs and sense node high, where the core's leakage takes them anyway,
 * reference follower and amplifier tail low, so that no follower or amplifier device conducts

@@ -1,7 +1,8 @@
 * rotep_core: folded gm stage with CH1, CH2 and regulated-cascode boosters
 * branch a is the INP side, its NMOS and PMOS cascodes drive OUTN
-* stack at tt: sink 0.21 V over its resistor, fold node 0.37 V (vrn), output common
-* mode 0.89 V, PMOS source node 1.43 V (vrp), 0.09 V over the PMOS source resistor
+* stack at tt: sink 0.12 V over its resistor, fold node 0.26 V (vrn), output common
+* mode 0.85 V, PMOS source node 1.44 V (vrp), 0.10 V over the PMOS source resistor
+* each NMOS cascode carries 22 uA (60 uA sink less 38 uA of the pair's half)
 
 .subckt rotep_core VDDA VSSA INP INN OUTP OUTN C1 C1B C2 C2B PDX PDB VBP VBN VBNS VCMFB
 
@@ -30,20 +31,19 @@ xm2a fb INN cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 p
 xm2b fb INN cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xm1b fa INP cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* folding sinks, 11x the bias replica (44 uA over 4.5 kOhm, 0.2 V), large area against flicker
-xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 pd=352.58 ps=352.58
-* each sink resistor is two 5.82 um segments, interdigitated ABBA with the other side's; every
-* segment carries its own head, so the two are 1.0 um shorter in all than one straight resistor
-xrsa1 rsa jsa1 VSSA sky130_fd_pr__res_high_po w=1 l=5.82
-xrsa2 jsa1 wsa VSSA sky130_fd_pr__res_high_po w=1 l=5.82
+* folding sinks, 3.6x the bias replica (60 uA over 2 kOhm, 0.12 V), wide for 50 mV of margin at
+* ss_hot with the fold node low enough for the cascodes, large area against flicker
+xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=480 l=2 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
+* each sink resistor is two 10.96 um segments at w=4, interdigitated ABBA with the other side's
+xrsa1 rsa jsa1 VSSA sky130_fd_pr__res_high_po w=4 l=10.96
+xrsa2 jsa1 wsa VSSA sky130_fd_pr__res_high_po w=4 l=10.96
 xwsa wsa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=176 l=2 nf=1 ad=51.04 as=51.04 pd=352.58 ps=352.58
-xrsb1 rsb jsb1 VSSA sky130_fd_pr__res_high_po w=1 l=5.82
-xrsb2 jsb1 wsb VSSA sky130_fd_pr__res_high_po w=1 l=5.82
+xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=480 l=2 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xrsb1 rsb jsb1 VSSA sky130_fd_pr__res_high_po w=4 l=10.96
+xrsb2 jsb1 wsb VSSA sky130_fd_pr__res_high_po w=4 l=10.96
 xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
-* 0.4 uA into each fold node, so the PMOS sources need less than the CMFB's fixed
-* replica share and the output common mode sits about 25 mV higher at ss_hot
+* 0.4 uA into each fold node
 xiwa iwa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xifa fa VBP iwa VDDA sky130_fd_pr__pfet_01v8_lvt w=0.53 l=2 nf=1 ad=0.15 as=0.15 pd=1.64 ps=1.64
 xiwb iwb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,20 +55,22 @@ xk1b fb C1 sb VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 xk1c fa C1B sb VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk1d fb C1B sa VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS cascodes, wide for a low saturation voltage at ss_hot
-xmna OUTN ga sa VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xmnb OUTP gb sb VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* NMOS cascodes. 120/0.35 keeps VDSAT near 65 mV at 22 uA; a wider or longer device lags more,
+* because its gate capacitance over gm_c (about 0.01 deg at 85 kHz here) adds to the front end's lag
+xmna OUTN ga sa VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xmnb OUTP gb sb VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* PMOS sources, 8 uA over 12.5 kOhm (0.1 V), gates from the CMFB
-xwpa wpa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* two 18.065 um segments, ABBA with side b
-xrpa1 wpa jpa1 VSSA sky130_fd_pr__res_high_po w=1 l=18.065
-xrpa2 jpa1 rpa VSSA sky130_fd_pr__res_high_po w=1 l=18.065
-xmpa pa VCMFB rpa VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xwpb wpb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrpb1 wpb jpb1 VSSA sky130_fd_pr__res_high_po w=1 l=18.065
-xrpb2 jpb1 rpb VSSA sky130_fd_pr__res_high_po w=1 l=18.065
-xmpb pb VCMFB rpb VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* PMOS sources, 22 uA over 4.5 kOhm (0.1 V), gates from the CMFB
+* 120/1 rather than 2 um long, since at 22 uA a 50/2 device sat 35 mV short of saturation at ss_hot
+xwpa wpa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* two 12.8 um segments at w=2, ABBA with side b
+xrpa1 wpa jpa1 VSSA sky130_fd_pr__res_high_po w=2 l=12.8
+xrpa2 jpa1 rpa VSSA sky130_fd_pr__res_high_po w=2 l=12.8
+xmpa pa VCMFB rpa VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xwpb wpb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrpb1 wpb jpb1 VSSA sky130_fd_pr__res_high_po w=2 l=12.8
+xrpb2 jpb1 rpb VSSA sky130_fd_pr__res_high_po w=2 l=12.8
+xmpb pb VCMFB rpb VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * CH2, C2 high is straight
 xk2a pa C2B ta VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -77,12 +79,13 @@ xk2c pa C2 tb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 p
 xk2d pb C2 ta VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascodes, each in its own n-well on its source to keep the gate off the rail at ss
-xmqa OUTN ha ta ta sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* 240 um, so that VDSAT stays under 85 mV at 22 uA
+xmqa OUTN ha ta ta sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * fold node reference, VBNS less an lvt VGS, which tracks the sink's resistor drop and
-* VDSAT at every corner (0.2 uA)
-xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2.3 l=1 nf=1 ad=0.67 as=0.67 pd=5.18 ps=5.18
+* VDSAT at every corner (0.2 uA); 2.7 um splits the margin between sink and cascode at ss_hot
+xvfn VDDA VBNS vrn VSSA sky130_fd_pr__nfet_01v8_lvt w=2.7 l=1 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xvsn vrn VBN vwn VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvwn vwn PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -92,34 +95,35 @@ xvwp vwp PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* NMOS boosters, PMOS pair against vrn (12 uA) and a common-source second stage (4 uA)
-* The pair runs 12 uA for loop gain at f_drive, where the folding node's quadrature swing times
-* the input pair's gds sets the front end's lag; at 3 uA that lag spread 0.12 deg over the corners.
-* The second stage runs 4 uA to keep its pole above the 4 to 7 MHz crossover, with 25 kOhm
-* (two 11.58 um segments) in series with each 21 um Miller cap.
+* NMOS boosters, PMOS pair against vrn (24 uA) and a common-source second stage (8 uA)
+* The pair runs 24 uA and the Miller cap is 17 um square for loop gain at f_drive, where the
+* folding node's quadrature swing times the input pair's gds sets the front end's lag; at 12 uA
+* and 21 um the lag beyond the input pole was 0.05 deg at ss_hot. The second stage runs 8 uA to
+* keep its pole above the crossover (45 deg at ss_cold with 4 uA), with 25 kOhm (two 11.58 um
+* segments) in series with each Miller cap.
 * mirror at 18/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
-xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzna1 zna jzna1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbzna2 jzna1 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
-xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=18 l=6 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbznb1 znb jznb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbznb2 jznb1 enb VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 
