@@ -3,9 +3,11 @@
 Magic writes every finger as a device and about 1,300 capacitors, which made a conversion 40%
 slower than the schematic. Fingers that share their nets, length and model become one device,
 named as the schematic's device on the same nets so that benches can probe it, and a coupling
-under COUPLING_MIN becomes the same capacitance to VSSA at both of its nets.
+under COUPLING_MIN becomes the same capacitance to VSSA at both of its nets. The output is
+written only when every net keeps its junction area, perimeter and total capacitance.
 """
 
+import math
 import re
 import sys
 from collections import defaultdict
@@ -15,6 +17,8 @@ COUPLING_MIN = 1e-15
 GROUND = "VSSA"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SUMMED = ("w", "ad", "as", "pd", "ps")
+ROUNDING = 1e-6
+FLIPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class ReduceError(Exception):
@@ -58,18 +62,29 @@ def schematic_names(text, cell="rotep_core"):
     return names
 
 
+def capacitor(fields, line):
+    if len(fields) != 4:
+        raise ReduceError(f"cannot read {line!r}")
+    return fields[1], fields[2], number(fields[3])
+
+
+def elements(text, cell):
+    for line in body(text, cell)[1].splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].startswith("+"):
+            raise ReduceError(f"a continued line: {line!r}")
+        yield line, fields
+
+
 def reduce(text, names=None, cell="rotep_core"):
     found = body(text, cell)
     names = names or {}
     transistors, capacitors, others = {}, defaultdict(float), []
-    for line in found[1].splitlines():
-        fields = line.split()
-        if not fields:
-            continue
+    for line, fields in elements(text, cell):
         if fields[0][0] in "Cc":
-            if len(fields) != 4:
-                raise ReduceError(f"cannot read {line!r}")
-            a, b, farads = fields[1], fields[2], number(fields[3])
+            a, b, farads = capacitor(fields, line)
             if farads < COUPLING_MIN and GROUND not in (a, b):
                 capacitors[GROUND, a] += farads
                 capacitors[GROUND, b] += farads
@@ -83,17 +98,72 @@ def reduce(text, names=None, cell="rotep_core"):
         key, sizes = found_transistor
         if not all(size in sizes for size in SUMMED):
             raise ReduceError(f"a transistor without its sizes: {line!r}")
-        if key in transistors:
-            kept = transistors[key][1]
-            for size in SUMMED:
-                kept[size] = f"{number(kept[size]) + number(sizes[size]):.6g}"
-        else:
+        sizes = {name: number(value) if name in SUMMED else value for name, value in sizes.items()}
+        if key not in transistors:
             transistors[key] = ([names.get(key, fields[0]), *fields[1:6]], sizes)
+            continue
 
-    lines = [f"{' '.join(head)} " + " ".join(f"{name}={value}" for name, value in sizes.items()) for head, sizes in transistors.values()]
+        # a finger drawn the other way round has its drain on the kept device's source
+        head, kept = transistors[key]
+        flipped = fields[1] != head[1]
+        for size in SUMMED:
+            kept[FLIPPED.get(size, size) if flipped else size] += sizes[size]
+
+    def value(size):
+        return f"{size:.9g}" if isinstance(size, float) else size
+
+    lines = [f"{' '.join(head)} " + " ".join(f"{name}={value(size)}" for name, size in sizes.items()) for head, sizes in transistors.values()]
     lines += others
-    lines += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items())) if a != b]
-    return text[:found.start(1)] + "\n".join(lines) + "\n" + text[found.end(1):]
+    lines += [f"Cw{n} {a} {b} {farads:.9g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items())) if a != b]
+    reduced = text[:found.start(1)] + "\n".join(lines) + "\n" + text[found.end(1):]
+    check(text, reduced, cell)
+    return reduced
+
+
+def net_figures(text, cell="rotep_core"):
+    """Every net's junction area and perimeter and its total capacitance, ground's left out."""
+    nets = set()
+    figures = {"area": defaultdict(float), "perimeter": defaultdict(float), "capacitance": defaultdict(float)}
+    for line, fields in elements(text, cell):
+        if fields[0][0] in "Cc":
+            a, b, farads = capacitor(fields, line)
+            nets.update((a, b))
+            if a != b:
+                for net in (a, b):
+                    if net != GROUND:
+                        figures["capacitance"][net] += farads
+            continue
+        found_transistor = transistor(fields, line)
+        if found_transistor is None:
+            ends = next((k for k, field in enumerate(fields) if "=" in field), len(fields))
+            nets.update(fields[1:ends - 1])
+            continue
+        sizes = found_transistor[1]
+        drain, source = fields[1], fields[3]
+        nets.update(fields[1:5])
+        try:
+            figures["area"][drain] += number(sizes["ad"])
+            figures["area"][source] += number(sizes["as"])
+            figures["perimeter"][drain] += number(sizes["pd"])
+            figures["perimeter"][source] += number(sizes["ps"])
+        except KeyError as missing:
+            raise ReduceError(f"a transistor without {missing}: {line!r}") from None
+    return nets, figures
+
+
+def check(source, reduced, cell="rotep_core"):
+    """Refuses a reduction that lost or moved a net, junction area or capacitance."""
+    nets, figures = net_figures(source, cell)
+    nets_reduced, figures_reduced = net_figures(reduced, cell)
+    differences = [f"net {net} lost" for net in sorted(nets - nets_reduced)]
+    differences += [f"net {net} added" for net in sorted(nets_reduced - nets)]
+    for name, per_net in figures.items():
+        for net in sorted(set(per_net) | set(figures_reduced[name])):
+            before, after = per_net.get(net, 0.0), figures_reduced[name].get(net, 0.0)
+            if not math.isclose(before, after, rel_tol=ROUNDING):
+                differences.append(f"{name} of {net}: {before:.6g} in Magic's netlist, {after:.6g} reduced")
+    if differences:
+        raise ReduceError("the reduction differs from Magic's netlist: " + "; ".join(differences))
 
 
 def main(argv):
