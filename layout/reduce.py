@@ -1,8 +1,9 @@
 """The core's extraction as the readout simulates it.
 
 Magic writes every finger as a device and about 1,300 capacitors, which made a conversion 40%
-slower than the schematic. Fingers that share their nets, length and model become one device,
-named as the schematic's device on the same nets so that benches can probe it, and a coupling
+slower than the schematic. Fingers that share their nets, width, length and model become one
+device of m copies, named as the schematic's device on the same nets so that benches can probe it
+(ngspice reports its current and gm as the total of the copies), and a coupling
 under COUPLING_MIN becomes the same capacitance to VSSA at both of its nets. The output is
 written only when every net keeps its junction area, perimeter and total capacitance.
 """
@@ -16,7 +17,9 @@ from pathlib import Path
 COUPLING_MIN = 1e-15
 GROUND = "VSSA"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SUMMED = ("w", "ad", "as", "pd", "ps")
+JUNCTION = ("ad", "as", "pd", "ps")
+SUMMED = ("w", *JUNCTION)
+COPIES = {"m", "mult"}
 ROUNDING = 1e-6
 FLIPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
@@ -98,21 +101,37 @@ def reduce(text, names=None, cell="rotep_core"):
         key, sizes = found_transistor
         if not all(size in sizes for size in SUMMED):
             raise ReduceError(f"a transistor without its sizes: {line!r}")
-        sizes = {name: number(value) if name in SUMMED else value for name, value in sizes.items()}
-        if key not in transistors:
-            transistors[key] = ([names.get(key, fields[0]), *fields[1:6]], sizes)
+        if COPIES & set(sizes):
+            raise ReduceError(f"a transistor that is already copied: {line!r}")
+        sizes = {name: number(value) if name in JUNCTION else value for name, value in sizes.items()}
+
+        # The models take a perimeter under the width as none at all, so such a finger (a dummy
+        # whose shared diffusion Magic gave to its neighbour) is kept apart to keep that clamp.
+        width = number(sizes["w"])
+        group = (key, width, min(sizes["pd"], sizes["ps"]) < width)
+        if group not in transistors:
+            transistors[group] = [key, fields[:6], sizes, 1]
             continue
 
         # a finger drawn the other way round has its drain on the kept device's source
-        head, kept = transistors[key]
-        flipped = fields[1] != head[1]
-        for size in SUMMED:
-            kept[FLIPPED.get(size, size) if flipped else size] += sizes[size]
+        kept = transistors[group]
+        flipped = fields[1] != kept[1][1]
+        for size in JUNCTION:
+            kept[2][FLIPPED.get(size, size) if flipped else size] += sizes[size]
+        kept[3] += 1
 
-    def value(size):
-        return f"{size:.9g}" if isinstance(size, float) else size
-
-    lines = [f"{' '.join(head)} " + " ".join(f"{name}={value(size)}" for name, size in sizes.items()) for head, sizes in transistors.values()]
+    # Every finger stays its drawn width and the merged device is m copies of it, because the
+    # kit's models depend on width: one 480 um device had 4% more drain capacitance than eight
+    # 60 um fingers. mult scales the copies' one mismatch draw to that of m fingers.
+    lines, named = [], set()
+    for key, head, sizes, copies in transistors.values():
+        if key in names and key not in named:
+            head = [names[key], *head[1:]]
+            named.add(key)
+        written = {name: f"{size / copies:.9g}" if name in JUNCTION else size for name, size in sizes.items()}
+        if copies > 1:
+            written.update(m=str(copies), mult=str(copies))
+        lines.append(" ".join(head + [f"{name}={value}" for name, value in written.items()]))
     lines += others
     lines += [f"Cw{n} {a} {b} {farads:.9g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items())) if a != b]
     reduced = text[:found.start(1)] + "\n".join(lines) + "\n" + text[found.end(1):]
@@ -142,10 +161,11 @@ def net_figures(text, cell="rotep_core"):
         drain, source = fields[1], fields[3]
         nets.update(fields[1:5])
         try:
-            figures["area"][drain] += number(sizes["ad"])
-            figures["area"][source] += number(sizes["as"])
-            figures["perimeter"][drain] += number(sizes["pd"])
-            figures["perimeter"][source] += number(sizes["ps"])
+            copies = number(sizes.get("m", "1"))
+            figures["area"][drain] += number(sizes["ad"]) * copies
+            figures["area"][source] += number(sizes["as"]) * copies
+            figures["perimeter"][drain] += number(sizes["pd"]) * copies
+            figures["perimeter"][source] += number(sizes["ps"]) * copies
         except KeyError as missing:
             raise ReduceError(f"a transistor without {missing}: {line!r}") from None
     return nets, figures

@@ -14,14 +14,28 @@ def devices(text):
     return {fields[0]: fields for fields in (line.split() for line in text.splitlines()) if fields and fields[0][0] in "XxC"}
 
 
-def test_fingers_merge_with_summed_sizes():
+def sizes(fields):
+    return {name: reduce.number(value) for name, value in (field.split("=") for field in fields[6:])}
+
+
+def totals(fields):
+    found = sizes(fields)
+    copies = found.get("m", 1)
+    assert found.get("mult", 1) == copies
+    return {name: value * copies for name, value in found.items() if name in ("w", "ad", "as", "pd", "ps")}
+
+
+def test_fingers_merge_as_copies_with_summed_sizes():
     found = devices(reduce.reduce((CASES / "reduce_core.spice").read_text()))
     assert "X1" not in found
-    merged = dict(field.split("=") for field in found["X0"][6:])
-    assert reduce.number(merged["w"]) == pytest.approx(120)
-    assert reduce.number(merged["ad"]) == pytest.approx(1517.4)
-    assert reduce.number(merged["as"]) == pytest.approx(17.4)
-    assert reduce.number(dict(field.split("=") for field in found["X2"][6:])["w"]) == pytest.approx(60)
+    assert sizes(found["X0"])["w"] == pytest.approx(60)
+    assert sizes(found["X0"])["m"] == 2
+    merged = totals(found["X0"])
+    assert merged["w"] == pytest.approx(120)
+    assert merged["ad"] == pytest.approx(1517.4)
+    assert merged["as"] == pytest.approx(17.4)
+    assert totals(found["X2"])["w"] == pytest.approx(60)
+    assert "m" not in sizes(found["X2"])
     assert "X3" in found
 
 
@@ -62,18 +76,14 @@ def test_merged_device_takes_the_schematic_name():
     assert "X2" in found
 
 
-def sizes(fields):
-    return {name: reduce.number(value) for name, value in (field.split("=") for field in fields[6:])}
-
-
 def test_flipped_finger_adds_its_drain_to_the_kept_source():
-    found = devices(reduce.reduce((CASES / "reduce_flipped.spice").read_text()))
+    found = devices(reduce.reduce((CASES / "reduce_opposite.spice").read_text()))
     assert "X1" not in found
     assert found["X0"][1:4] == ["OUTN", "ga", "sa"]
-    merged = sizes(found["X0"])
+    merged = totals(found["X0"])
     assert merged["ad"] == pytest.approx(14.6)
     assert merged["as"] == pytest.approx(23.2)
-    assert merged["pd"] == pytest.approx(100.58)
+    assert merged["pd"] == pytest.approx(121.58)
     assert merged["ps"] == pytest.approx(161.16)
     assert merged["w"] == pytest.approx(80)
 
@@ -90,7 +100,7 @@ def test_net_figures_known_answer():
 
 
 def test_reduction_keeps_every_net():
-    for case in ("reduce_core.spice", "reduce_flipped.spice"):
+    for case in ("reduce_core.spice", "reduce_flipped.spice", "reduce_opposite.spice", "reduce_widths.spice"):
         text = (CASES / case).read_text()
         nets, figures = reduce.net_figures(text)
         nets_reduced, figures_reduced = reduce.net_figures(reduce.reduce(text))
@@ -99,17 +109,34 @@ def test_reduction_keeps_every_net():
             assert figures_reduced[name] == pytest.approx(figures[name], rel=1e-9)
 
 
+def test_other_widths_and_clamped_perimeters_stay_apart():
+    found = devices(reduce.reduce((CASES / "reduce_widths.spice").read_text()))
+    assert set(found) == {"X0", "X2", "X3", "X4", "Cw0"}
+    assert sizes(found["X0"])["w"] == pytest.approx(44)
+    assert totals(found["X0"])["as"] == pytest.approx(19.14)
+    assert totals(found["X0"])["ad"] == pytest.approx(12.76)
+    assert "m" not in sizes(found["X2"])
+    assert "m" not in sizes(found["X3"]) and "m" not in sizes(found["X4"])
+    assert "X1" in devices(reduce.reduce((CASES / "reduce_flipped.spice").read_text()))
+
+
+def test_copied_input_is_refused():
+    with pytest.raises(reduce.ReduceError, match="already copied"):
+        reduce.reduce(".subckt rotep_core a b\nX0 a b a b sky130_fd_pr__nfet_01v8 ad=1 as=1 pd=4 ps=4 w=1 l=1 m=2\n.ends\n")
+
+
 def test_merge_by_field_name_is_refused():
-    text = (CASES / "reduce_flipped.spice").read_text()
-    by_name = text.replace("ad=11.6 pd=80.58 as=5.8 ps=40.29 w=40", "ad=29 pd=201.45 as=8.8 ps=60.29 w=80", 1)
+    text = (CASES / "reduce_opposite.spice").read_text()
+    by_name = text.replace("ad=11.6 pd=80.58 as=5.8 ps=40.29 w=40", "ad=29 pd=201.45 as=8.8 ps=81.29 w=80", 1)
     by_name = "\n".join(line for line in by_name.splitlines() if not line.startswith("X1 "))
     with pytest.raises(reduce.ReduceError, match="area of OUTN"):
         reduce.check(text, by_name)
 
 
 def test_doctored_output_is_refused():
-    text = (CASES / "reduce_flipped.spice").read_text()
+    text = (CASES / "reduce_opposite.spice").read_text()
     reduced = reduce.reduce(text)
+    assert reduced.count("ad=11.6") == 1
     lost_area = reduced.replace("ad=11.6", "ad=11.5")
     assert lost_area != reduced
     with pytest.raises(reduce.ReduceError, match="area of OUTP"):
