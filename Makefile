@@ -104,3 +104,15 @@ pending:
 
 clean:
 	rm -rf build
+
+.PHONY: reduction cmrange
+
+# The model bench on the reduced core and on Magic's full netlist, at tt and ss_hot. Each run
+# gives its temperature, because the resolution row would otherwise move tt to 125 degC.
+reduction: build/extracted/rotep_core_sim.spice
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --at temp=27 --out build/reduction/reduced_tt
+	-$(SIGNOFF) sim benches/sweeps/full_extraction.toml model --corner tt --samples 0 --at temp=27 --out build/reduction/full_tt
+	-$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --samples 0 --at temp=125 --out build/reduction/reduced_ss_hot
+	-$(SIGNOFF) sim benches/sweeps/full_extraction.toml model --corner ss_hot --samples 0 --at temp=125 --out build/reduction/full_ss_hot
+	$(PYTHON) -m rotep.reduction build/reduction/reduced_tt build/reduction/full_tt \
+	  build/reduction/reduced_ss_hot build/reduction/full_ss_hot
