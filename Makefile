@@ -116,3 +116,8 @@ reduction: build/extracted/rotep_core_sim.spice
 	-$(SIGNOFF) sim benches/sweeps/full_extraction.toml model --corner ss_hot --samples 0 --at temp=125 --out build/reduction/full_ss_hot
 	$(PYTHON) -m rotep.reduction build/reduction/reduced_tt build/reduction/full_tt \
 	  build/reduction/reduced_ss_hot build/reduction/full_ss_hot
+
+# 30 mismatch samples at tt and at ss_cold; the summary is printed even when a row misses
+cmrange: cosim build/extracted/rotep_core_sim.spice
+	$(SIGNOFF) sim benches/sweeps/cmrange.toml cmrange -j 3 --out build/cmrange; status=$$?; \
+	$(PYTHON) -m rotep.cmrange --summary build/cmrange && exit $$status
