@@ -1,4 +1,4 @@
-ROTEP front-end saturation margins with the integrator forced to +-0.25 V a side
+ROTEP front-end saturation margins with the integrator forced to +-0.25 V a side and its common mode 50 mV off either way
 .include ../spice/rotep_bias.spice
 .include ../spice/rotep_core.spice
 .include ../spice/rotep_cmfb.spice
@@ -17,7 +17,11 @@ rs vcmi inp 15k
 
 xbias vdda 0 pdx pdb vcmi vbp vbn vbns rotep_bias
 xcore vdda 0 inp vcmi outp outn c1 c1b c2 c2b pdx pdb vbp vbn vbns vcmfb rotep_core
-xcmfb vdda 0 outp outn pdx pdb vbp vbn vcmfb rotep_cmfb
+* The CMFB senses the outputs through two equal offsets, which move the common mode that it
+* holds by the same amount, as an offset of its own would on a die.
+voffp sensep outp dc 0
+voffn sensen outn dc 0
+xcmfb vdda 0 sensep sensen pdx pdb vbp vbn vcmfb rotep_cmfb
 xint vdda 0 outp outn rst rstb rotep_integrator
 
 * differential swing forced across the integrator, common mode left to the CMFB
@@ -41,16 +45,33 @@ set devices = ( $devices m.xcmfb.xla.msky130_fd_pr__nfet_01v8_lvt m.xcmfb.xlb.ms
 set devices = ( $devices m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmnk.msky130_fd_pr__nfet_01v8 m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmn1.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices m.xbias.xmpc.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmns.msky130_fd_pr__nfet_01v8 m.xbias.xmpd.msky130_fd_pr__pfet_01v8_lvt m.xbias.xmnd.msky130_fd_pr__nfet_01v8 )
 
+* the common mode where the CMFB holds it, then 50 mV below and above 0.47 VDDA
 set worst = 10000
-foreach swing 0.5 -0.5
-  alter vswing dc = $swing
-  op
-  print v(outp) v(outn)
-  foreach device $devices
-    let margin = (abs(@{$device}[vds]) - abs(@{$device}[vdsat])) / 1e-3
-    echo "swing $swing V: $device margin $&margin mV"
-    if margin < $worst
-      set worst = "$&margin"
+foreach shift 0 -0.05 0.05
+  foreach swing 0.5 -0.5
+    alter vswing dc = $swing
+    alter voffp dc = 0
+    alter voffn dc = 0
+    op
+    if $shift ne 0
+      * the loop gain holds the common mode within microvolts of the shifted target after two steps
+      set offset = 0
+      repeat 2
+        let next = $offset + (v(outp) + v(outn)) / 2 - 0.47 * v(vdda) - ($shift)
+        set offset = "$&next"
+        alter voffp dc = $offset
+        alter voffn dc = $offset
+        op
+      end
+    end
+    let common = (v(outp) + v(outn)) / 2
+    echo "shift $shift V, swing $swing V: common mode $&common V"
+    foreach device $devices
+      let margin = (abs(@{$device}[vds]) - abs(@{$device}[vdsat])) / 1e-3
+      echo "shift $shift V, swing $swing V: $device margin $&margin mV"
+      if margin < $worst
+        set worst = "$&margin"
+      end
     end
   end
 end

@@ -48,6 +48,12 @@ let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac cmfb_fu when tdb=0 fall=1
 meas ac cmfb_phase find tph when tdb=0 fall=1
+while cmfb_phase > 0
+  let cmfb_phase = cmfb_phase - 360
+end
+while cmfb_phase <= -360
+  let cmfb_phase = cmfb_phase + 360
+end
 let cmfb_dc = tdb[0]
 let cmfb_sign = real(t[0])
 print cmfb_dc cmfb_sign
@@ -76,6 +82,14 @@ foreach net fa fb pa pb
   let tph = 180 / pi * cph(t)
   meas ac booster_fu when tdb=0 fall=1
   meas ac booster_phase find tph when tdb=0 fall=1
+  * cph can unwrap a fast phase drop upwards between two points of the sweep, which read a loop
+  * with 20 deg of margin as 380, so the phase at crossover is taken back into (-360, 0]
+  while booster_phase > 0
+    let booster_phase = booster_phase - 360
+  end
+  while booster_phase <= -360
+    let booster_phase = booster_phase + 360
+  end
   meas ac booster_1k find tdb at=1e3
   meas ac booster_100k find tdb at=1e5
   if real(t[0]) > 0

@@ -247,14 +247,14 @@ def core_rows():
 
     # folding sinks ABBA in four four-finger diffusions, dummies at the ends, with their switches and the NMOS cascodes
     sinks = [
-        mos(n, 2, 60, ["rsa", "rsa", "fa", "rsa", "fa", "rsa"], ["~", "VBNS", "VBNS", "VBNS", "VBNS"], "VSSA", lvt=False),
-        mos(n, 2, 60, ["rsb", "fb", "rsb", "fb", "rsb"], ["VBNS"] * 4, "VSSA", lvt=False),
-        mos(n, 2, 60, ["rsb", "fb", "rsb", "fb", "rsb"], ["VBNS"] * 4, "VSSA", lvt=False),
-        mos(n, 2, 60, ["rsa", "fa", "rsa", "fa", "rsa", "rsa"], ["VBNS", "VBNS", "VBNS", "VBNS", "~"], "VSSA", lvt=False),
+        mos(n, 2, 66, ["rsa", "rsa", "fa", "rsa", "fa", "rsa"], ["~", "VBNS", "VBNS", "VBNS", "VBNS"], "VSSA", lvt=False),
+        mos(n, 2, 66, ["rsb", "fb", "rsb", "fb", "rsb"], ["VBNS"] * 4, "VSSA", lvt=False),
+        mos(n, 2, 66, ["rsb", "fb", "rsb", "fb", "rsb"], ["VBNS"] * 4, "VSSA", lvt=False),
+        mos(n, 2, 66, ["rsa", "fa", "rsa", "fa", "rsa", "rsa"], ["VBNS", "VBNS", "VBNS", "VBNS", "~"], "VSSA", lvt=False),
         mos(n, 0.15, 44, ["wsa", "VSSA"], ["PDB"], "VSSA", lvt=False),
         mos(n, 0.15, 44, ["wsb", "VSSA"], ["PDB"], "VSSA", lvt=False),
-        mos(n, 0.35, 60, ["sa", "OUTN", "sa"], ["ga", "ga"], "VSSA", lvt=False),
-        mos(n, 0.35, 60, ["sb", "OUTP", "sb"], ["gb", "gb"], "VSSA", lvt=False),
+        mos(n, 0.25, 65, ["sa", "OUTN", "sa"], ["ga", "ga"], "VSSA", lvt=False),
+        mos(n, 0.25, 65, ["sb", "OUTP", "sb"], ["gb", "gb"], "VSSA", lvt=False),
     ]
 
     # input pair, 2 x 8 fingers: AABBBBAA over BBAAAABB, dummies at both ends
@@ -300,9 +300,9 @@ def core_rows():
     def nmos_booster(side, fold):
         return [
             mos(p, 0.15, 2, [f"un{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
-            mos(p, 2, 24, [f"un{side}", f"tn{side}", f"un{side}"], ["VBP", "VBP"], "VDDA"),
-            mos(p, 1, 24, [f"dn{side}", f"tn{side}", f"en{side}"], [fold, "vrn"], "VDDA"),
-            mos(n, 6, 36, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
+            mos(p, 2, 18.0, [f"un{side}", f"tn{side}", f"un{side}"], ["VBP", "VBP"], "VDDA"),
+            mos(p, 1, 18, [f"dn{side}", f"tn{side}", f"en{side}"], [fold, "vrn"], "VDDA"),
+            mos(n, 6, 27, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
             mos(n, 2, 24, [f"b{side}", "VSSA"], [f"en{side}"], "VSSA"),
             mos(p, 2, 16, [f"b{side}", f"wln{side}"], ["VBP"], "VDDA"),
             mos(p, 0.15, 1, [f"wln{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
@@ -333,10 +333,10 @@ def core_rows():
     ]
 
     # sink resistors ABBA with dummies, PMOS source resistors ABBA, the tail RC and the zero resistors
-    sink_res = resistors([(4, 10.96, "VSSA", "VSSA"), (4, 10.96, "rsa", "x"), (4, 10.96, "rsb", "x"),
-                          (4, 10.96, "wsb", "x"), (4, 10.96, "wsa", "x"), (4, 10.96, "VSSA", "VSSA")],
+    sink_res = resistors([(4, 9.93, "VSSA", "VSSA"), (4, 9.93, "rsa", "x"), (4, 9.93, "rsb", "x"),
+                          (4, 9.93, "wsb", "x"), (4, 9.93, "wsa", "x"), (4, 9.93, "VSSA", "VSSA")],
                          joints=[((1, "bottom"), (4, "bottom")), ((2, "bottom"), (3, "bottom"))])
-    source_res = resistors([(2, 12.8, "wpa", "x"), (2, 12.8, "wpb", "x"), (2, 12.8, "rpb", "x"), (2, 12.8, "rpa", "x")],
+    source_res = resistors([(2, 9.04, "wpa", "x"), (2, 9.04, "wpb", "x"), (2, 9.04, "rpb", "x"), (2, 9.04, "rpa", "x")],
                            joints=[((0, "bottom"), (3, "bottom")), ((1, "bottom"), (2, "bottom"))])
     tail_res = resistors([(0.35, 19.655, "VBP" if k == 0 else "vbpt" if k == 7 else "x", "x") for k in range(8)],
                          joints=[((k, "bottom" if k % 2 == 0 else "top"), (k + 1, "bottom" if k % 2 == 0 else "top")) for k in range(7)])
@@ -346,7 +346,7 @@ def core_rows():
                            joints=[((0, "bottom"), (1, "bottom")), ((1, "top"), (2, "top")), ((2, "bottom"), (3, "bottom"))])
                  for first, last in (("zpa", "epa"), ("zpb", "epb"))]
 
-    tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(17, "ba", "zna"), mim(17, "bb", "znb"),
+    tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(21, "ba", "zna"), mim(21, "bb", "znb"),
                                mim(17, "qa", "zpa"), mim(17, "qb", "zpb")]
     return [
         sinks + [sink_res, source_res],

@@ -11,12 +11,12 @@ xswb nb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xmpb VBN VBP nb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn1 VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* folding-sink replica at 16 uA, 1/3.6 of a core sink. Its feed is 4x the reference branch, because
+* folding-sink replica at 16 uA, 1/4.1 of a core sink. Its feed is 4x the reference branch, because
 * the mismatch of an 8/2 feed, times the 11:1 ratio of the first core, moved the cascode current by 1 uA
 xswc nc PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpc VBNS VBP nc VDDA sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmns VBNS VBNS ns VSSA sky130_fd_pr__nfet_01v8 w=132.4 l=2 nf=1 ad=38.396 as=38.396 pd=265.38 ps=265.38
-xrs ns nsw VSSA sky130_fd_pr__res_high_po w=4 l=87.2
+xmns VBNS VBNS ns VSSA sky130_fd_pr__nfet_01v8 w=128 l=2 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xrs ns nsw VSSA sky130_fd_pr__res_high_po w=4 l=91.1
 xsws nsw PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * input common mode, 3 uA into a diode

@@ -24,9 +24,9 @@ xwir wir PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xrsp sp cms VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 xrsn sn cms VSSA sky130_fd_pr__res_high_po w=0.35 l=200
 
-* error amplifier, 4.5 uA tail
+* error amplifier, 6 uA tail
 xwe we PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xte es VBP we VDDA sky130_fd_pr__pfet_01v8_lvt w=9 l=2 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xte es VBP we VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xea da cms es es sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xeb db sr es es sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xla da da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -36,10 +36,10 @@ xlb db db VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=
 * Most of the replica's current comes through the amplifier, so 1 uA of needed current moves the
 * common mode by about 8 mV. The mirror runs at 4 um length against its mismatch.
 xmo VCMFB da VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfx VCMFB VBN wfx VSSA sky130_fd_pr__nfet_01v8 w=25 l=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xwfx wfx PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xwr wr PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrr wr rr VSSA sky130_fd_pr__res_high_po w=2 l=54.9
+xrr wr rr VSSA sky130_fd_pr__res_high_po w=2 l=39.8
 xmr VCMFB VCMFB rr VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xpu VCMFB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

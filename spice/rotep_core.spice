@@ -1,8 +1,8 @@
 * rotep_core: folded gm stage with CH1, CH2 and regulated-cascode boosters
 * branch a is the INP side, its NMOS and PMOS cascodes drive OUTN
-* stack at tt: sink 0.12 V over its resistor, fold node 0.26 V (vrn), output common
+* stack at tt: sink 0.12 V over its resistor, fold node 0.27 V (vrn), output common
 * mode 0.85 V, PMOS source node 1.44 V (vrp), 0.10 V over the PMOS source resistor
-* each NMOS cascode carries 22 uA (60 uA sink less 38 uA of the pair's half)
+* each NMOS cascode carries 30 uA (68 uA sink less 38 uA of the pair's half)
 
 .subckt rotep_core VDDA VSSA INP INN OUTP OUTN C1 C1B C2 C2B PDX PDB VBP VBN VBNS VCMFB
 
@@ -31,16 +31,16 @@ xm2a fb INN cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 p
 xm2b fb INN cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xm1b fa INP cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* folding sinks, 3.6x the bias replica (60 uA over 2 kOhm, 0.12 V), wide for 50 mV of margin at
+* folding sinks, 4.1x the bias replica (68 uA over 1.8 kOhm, 0.12 V), wide for 50 mV of margin at
 * ss_hot with the fold node low enough for the cascodes, large area against flicker
-xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=480 l=2 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
-* each sink resistor is two 10.96 um segments at w=4, interdigitated ABBA with the other side's
-xrsa1 rsa jsa1 VSSA sky130_fd_pr__res_high_po w=4 l=10.96
-xrsa2 jsa1 wsa VSSA sky130_fd_pr__res_high_po w=4 l=10.96
+xmsa fa VBNS rsa VSSA sky130_fd_pr__nfet_01v8 w=528 l=2 nf=1 ad=153.12 as=153.12 pd=1056.58 ps=1056.58
+* each sink resistor is two 9.93 um segments at w=4, interdigitated ABBA with the other side's
+xrsa1 rsa jsa1 VSSA sky130_fd_pr__res_high_po w=4 l=9.93
+xrsa2 jsa1 wsa VSSA sky130_fd_pr__res_high_po w=4 l=9.93
 xwsa wsa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=480 l=2 nf=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
-xrsb1 rsb jsb1 VSSA sky130_fd_pr__res_high_po w=4 l=10.96
-xrsb2 jsb1 wsb VSSA sky130_fd_pr__res_high_po w=4 l=10.96
+xmsb fb VBNS rsb VSSA sky130_fd_pr__nfet_01v8 w=528 l=2 nf=1 ad=153.12 as=153.12 pd=1056.58 ps=1056.58
+xrsb1 rsb jsb1 VSSA sky130_fd_pr__res_high_po w=4 l=9.93
+xrsb2 jsb1 wsb VSSA sky130_fd_pr__res_high_po w=4 l=9.93
 xwsb wsb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * 0.4 uA into each fold node
@@ -55,21 +55,22 @@ xk1b fb C1 sb VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 xk1c fa C1B sb VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk1d fb C1B sa VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS cascodes. 120/0.35 keeps VDSAT near 65 mV at 22 uA; a wider or longer device lags more,
-* because its gate capacitance over gm_c (about 0.01 deg at 85 kHz here) adds to the front end's lag
-xmna OUTN ga sa VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xmnb OUTP gb sb VSSA sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* NMOS cascodes at 30 uA. The lag beyond the input pole goes as 1/gm_c twice over: through the
+* fold node's impedance 1/(gm_c (1 + A)) against the pair's gds, and through the cascode's gate
+* capacitance over gm_c. 130/0.25 keeps VDSAT near 65 mV, and a wider or longer device lags more.
+xmna OUTN ga sa VSSA sky130_fd_pr__nfet_01v8 w=130 l=0.25 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
+xmnb OUTP gb sb VSSA sky130_fd_pr__nfet_01v8 w=130 l=0.25 nf=1 ad=37.7 as=37.7 pd=260.58 ps=260.58
 
-* PMOS sources, 22 uA over 4.5 kOhm (0.1 V), gates from the CMFB
+* PMOS sources, 30 uA over 3.3 kOhm (0.1 V), gates from the CMFB
 * 120/1 rather than 2 um long, since at 22 uA a 50/2 device sat 35 mV short of saturation at ss_hot
 xwpa wpa PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* two 12.8 um segments at w=2, ABBA with side b
-xrpa1 wpa jpa1 VSSA sky130_fd_pr__res_high_po w=2 l=12.8
-xrpa2 jpa1 rpa VSSA sky130_fd_pr__res_high_po w=2 l=12.8
+* two 9.04 um segments at w=2, ABBA with side b
+xrpa1 wpa jpa1 VSSA sky130_fd_pr__res_high_po w=2 l=9.04
+xrpa2 jpa1 rpa VSSA sky130_fd_pr__res_high_po w=2 l=9.04
 xmpa pa VCMFB rpa VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xwpb wpb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrpb1 wpb jpb1 VSSA sky130_fd_pr__res_high_po w=2 l=12.8
-xrpb2 jpb1 rpb VSSA sky130_fd_pr__res_high_po w=2 l=12.8
+xrpb1 wpb jpb1 VSSA sky130_fd_pr__res_high_po w=2 l=9.04
+xrpb2 jpb1 rpb VSSA sky130_fd_pr__res_high_po w=2 l=9.04
 xmpb pb VCMFB rpb VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * CH2, C2 high is straight
@@ -79,7 +80,7 @@ xk2c pa C2 tb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 p
 xk2d pb C2 ta VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS cascodes, each in its own n-well on its source to keep the gate off the rail at ss
-* 240 um, so that VDSAT stays under 85 mV at 22 uA
+* 240 um, so that VDSAT stays under 90 mV at 30 uA
 xmqa OUTN ha ta ta sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xmqb OUTP hb tb tb sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
@@ -95,35 +96,35 @@ xvwp vwp PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* NMOS boosters, PMOS pair against vrn (24 uA) and a common-source second stage (8 uA)
-* The pair runs 24 uA and the Miller cap is 17 um square for loop gain at f_drive, where the
-* folding node's quadrature swing times the input pair's gds sets the front end's lag; at 12 uA
-* and 21 um the lag beyond the input pole was 0.05 deg at ss_hot. The second stage runs 8 uA to
-* keep its pole above the crossover (45 deg at ss_cold with 4 uA), with 25 kOhm (two 11.58 um
-* segments) in series with each Miller cap.
-* mirror at 18/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
+* NMOS boosters, PMOS pair against vrn (18 uA) and a common-source second stage (8 uA)
+* The pair runs 18 uA for loop gain at f_drive, where the folding node's quadrature swing times
+* the input pair's gds sets the front end's lag. At 24 uA the loop crossed over at 20 MHz and kept
+* only 19 deg of margin on the drawn core, whose wiring adds about 0.12 pF to every booster node.
+* The second stage runs 8 uA to keep its pole above the 11 to 17 MHz crossover, with 25 kOhm
+* (two 11.58 um segments) in series with each 21 um Miller cap.
+* mirror at 27/6, whose VGS must stay low enough to keep the pair saturated at fs and 125 C
 xbuna una PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbtna tna VBP una VDDA sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbzna1 zna jzna1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbzna2 jzna1 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=36 l=6 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbznb1 znb jznb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbznb2 jznb1 enb VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 
