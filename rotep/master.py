@@ -52,40 +52,57 @@ class MasterCurve:
         return interpolate(self.nominal, temp_c)
 
 
+def fit(points, column, temp_c):
+    """Value at temp_c of the polynomial through the points, at most quadratic."""
+    degree = min(2, len(points) - 1)
+    return float(np.polyval(np.polyfit(points, column, degree), temp_c))
+
+
+def column_of(parameters, name):
+    # the leak goes through as a rate, so that an ideal integrator stays ideal
+    values = np.array([getattr(item, name) for item in parameters], dtype=float)
+    return 1 / values if name == "leak_s" else values
+
+
+def field_value(name, value):
+    if name == "leak_s":
+        return 1 / value if value > 0 else math.inf
+    if name == "noise_density":
+        return max(value, 0.0)
+    return value
+
+
 def interpolate(nominal, temp_c):
     points = sorted(nominal)
-    degree = min(2, len(points) - 1)
-    values = {}
-    for name in FIELDS:
-        column = np.array([getattr(nominal[point], name) for point in points])
-
-        # the leak goes through as a rate, so that an ideal integrator stays ideal
-        if name == "leak_s":
-            column = 1 / column
-        fitted = float(np.polyval(np.polyfit(points, column, degree), temp_c))
-        if name == "leak_s":
-            fitted = 1 / fitted if fitted > 0 else math.inf
-        if name == "noise_density":
-            fitted = max(fitted, 0.0)
-        values[name] = fitted
-    return model.Parameters(**values)
+    rows = [nominal[point] for point in points]
+    return model.Parameters(**{name: field_value(name, fit(points, column_of(rows, name), temp_c)) for name in FIELDS})
 
 
-def track(corner, nominal_at_corner, nominal_at_temp):
-    """The corner's parameters carried to another temperature along the nominal readout.
+def carry(die, curve, temperatures):
+    """A die's parameters at each temperature, from its block runs at the temperatures of die.
 
-    The corner's own deviation from nominal, taken at its temperature, is kept: as a ratio for
-    gain, capacitance, leak and noise, and as a difference for the rest.
+    The die's deviation from the nominal readout is interpolated, not its own values, because
+    the nominal readout holds the curvature in temperature (the leak, the reset state set by
+    the ETF's phase) and a die's deviation from it is nearly linear. The deviation is a ratio
+    for gain, capacitance, leak and noise, and a difference for the rest; a ratio that the
+    nominal readout cannot divide (an ideal leak, no noise analysis) falls back to a difference.
     """
-    values = {}
+    points = sorted(die)
+    if not points:
+        raise MasterError("a die needs block runs at one temperature or more")
+    own = [die[point] for point in points]
+    reference = [curve.parameters_at(point) for point in points]
+    targets = [curve.parameters_at(temp_c) for temp_c in temperatures]
+    lanes = [{} for _ in targets]
     for name in FIELDS:
-        own, reference, target = (getattr(item, name) for item in (corner, nominal_at_corner, nominal_at_temp))
-        if name in RATIO_FIELDS:
-            plain = math.isinf(own) or math.isinf(reference) or reference == 0
-            values[name] = own if plain else target * own / reference
-        else:
-            values[name] = target + own - reference
-    return model.Parameters(**values)
+        mine, theirs = column_of(own, name), column_of(reference, name)
+        ratio = name in RATIO_FIELDS and np.all(theirs > 0) and np.all(np.isfinite(theirs))
+        deviation = mine / theirs if ratio else mine - theirs
+        for lane, target, temp_c in zip(lanes, targets, temperatures):
+            base = column_of([target], name)[0]
+            shift = fit(points, deviation, temp_c)
+            lane[name] = field_value(name, base * shift if ratio else base + shift)
+    return [model.Parameters(**lane) for lane in lanes]
 
 
 def parameters_line(temp_c, parameters):
@@ -133,26 +150,40 @@ def write(curve, path=CURVE):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_die(record):
+    """The parameters of a model bench record at each of its block runs' temperatures."""
+    characterised = record["characterised"]
+    if not isinstance(characterised, dict) or not characterised:
+        raise ValueError("no block runs in the record")
+    return {float(temp_c): model.Parameters(**{name: float(values[name]) for name in FIELDS})
+            for temp_c, values in characterised.items()}
+
+
 def read_run(path):
-    """Parameters that one model bench run wrote, which must be a nominal run at tt."""
+    """Nominal parameters at each temperature of one model bench run, which must be nominal at tt."""
     try:
         record = json.loads(Path(path).read_text())
-        parameters = model.Parameters(**{name: float(record["parameters"][name]) for name in FIELDS})
-        corner, sample, temp_c = record["corner"], record["sample"], float(record["temp"])
-    except (OSError, ValueError, KeyError, TypeError, model.ModelError) as error:
+        corner, sample = record["corner"], record["sample"]
+        die = read_die(record)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError, model.ModelError) as error:
         raise MasterError(f"cannot read model parameters from {path}: {error}") from None
     if corner != "tt" or sample:
         raise MasterError(f"{path} comes from {corner} sample {sample or 'none'}, not from tt without mismatch")
-    return temp_c, parameters
+    return die
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the master curve from model bench runs at tt")
-    parser.add_argument("runs", nargs="+", help="parameters.json of nominal tt runs at different temperatures")
+    parser.add_argument("runs", nargs="+", help="parameters.json of nominal tt runs")
     parser.add_argument("--out", default=str(CURVE))
     args = parser.parse_args(argv)
     try:
-        nominal = dict(read_run(path) for path in args.runs)
+        nominal = {}
+        for path in args.runs:
+            for temp_c, parameters in read_run(path).items():
+                if temp_c in nominal:
+                    raise MasterError(f"{path} repeats the block runs at {temp_c:g} degC")
+                nominal[temp_c] = parameters
         if len(nominal) < 3:
             raise MasterError(f"the curve needs runs at three temperatures, got {sorted(nominal)}")
         write(build(nominal), args.out)

@@ -48,6 +48,7 @@ class Parameters:
     chopped_ch2: float = 0.0
     comparator_offset: float = 0.0
     reset_voltage: float = 0.0
+    reset_voltage_inverted: float = 0.0
     noise_density: float = 0.0
 
     def __post_init__(self):
@@ -59,7 +60,8 @@ class Parameters:
             raise ModelError(f"leak time constant {self.leak_s} s must be positive")
         if not self.noise_density >= 0:
             raise ModelError(f"noise density {self.noise_density} V/rtHz must be zero or positive")
-        for name in ("lag_deg", "dc_45", "dc_135", "chopped_ch1", "chopped_ch2", "comparator_offset", "reset_voltage"):
+        for name in ("lag_deg", "dc_45", "dc_135", "chopped_ch1", "chopped_ch2", "comparator_offset", "reset_voltage",
+                     "reset_voltage_inverted"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is {getattr(self, name)}")
 
@@ -106,11 +108,12 @@ class Signal:
     hold_strobe: float
     hold_end: float
     threshold: float
-    reset: float
+    reset: tuple
 
 
-def signal_steps(parameters, ticks_by_polarity):
-    """ticks_by_polarity[polarity] is the input integrated over each tick (V s); polarity 0 is the first half."""
+def signal_steps(parameters, ticks_by_polarity, reset):
+    """ticks_by_polarity[polarity] is the input integrated over each tick (V s), and reset[polarity]
+    the state that the reset leaves; polarity 0 is the first half."""
     weights_strobe, weights_end, hold_strobe, hold_end = leak_weights(parameters)
     strobe = np.zeros((2, 2))
     end = np.zeros((2, 2))
@@ -121,14 +124,14 @@ def signal_steps(parameters, ticks_by_polarity):
             charge = parameters.transconductance * chopper(reference) * ticks + (dc + chopped) * TICK
             strobe[polarity, index] = weights_strobe @ charge / parameters.capacitance
             end[polarity, index] = weights_end @ charge / parameters.capacitance
-    return Signal(strobe, end, hold_strobe, hold_end, parameters.comparator_offset, parameters.reset_voltage)
+    return Signal(strobe, end, hold_strobe, hold_end, parameters.comparator_offset, tuple(reset))
 
 
 def etf_signal(parameters, temp_c, radius=etf.RADIUS, power=etf.POWER_REF):
     """The thermopile's sine in each half, lagged by the readout's own front end and CH1 timing."""
     phase = etf.phase_deg(temp_c, radius) + parameters.lag_deg
     ticks = sine_ticks(etf.amplitude(temp_c, power, radius), phase)
-    return signal_steps(parameters, (ticks, -ticks))
+    return signal_steps(parameters, (ticks, -ticks), (parameters.reset_voltage, parameters.reset_voltage_inverted))
 
 
 def testmode_signal(parameters, code, supply=1.8, lag_deg=None):
@@ -139,7 +142,11 @@ def testmode_signal(parameters, code, supply=1.8, lag_deg=None):
     lag = parameters.lag_deg if lag_deg is None else lag_deg
     delay = code * TICK + lag / 360 * PERIOD
     ticks = square_ticks(supply * TEST_AMPLITUDE_PER_VOLT, delay)
-    return signal_steps(parameters, (ticks, -ticks))
+
+    # the reset states were taken with the thermopile's sine, which test mode does not apply, so
+    # both halves start from their mean, the part that the signal does not set
+    rest = (parameters.reset_voltage + parameters.reset_voltage_inverted) / 2
+    return signal_steps(parameters, (ticks, -ticks), (rest, rest))
 
 
 def run(signals, windows, noise=None):
@@ -163,7 +170,7 @@ def run(signals, windows, noise=None):
     hold_strobe, hold_end, threshold = lane_array("hold_strobe"), lane_array("hold_end"), lane_array("threshold")
     second = np.repeat([False, True], lanes)
 
-    state = lane_array("reset").astype(float)
+    state = np.array([signal.reset[half] for half in range(2) for signal in signals], dtype=float)
     use135 = np.zeros(2 * lanes, dtype=bool)
     ones = np.zeros(2 * lanes, dtype=np.int64)
     for window in range(windows):

@@ -38,8 +38,7 @@ def dr7(curve):
 def dr10(curve):
     """Resolution at 125 degC from the thermopile's noise alone, over 50 seeds."""
     nominal = curve.parameters_at(modelbench.RESOLUTION_TEMP)
-    figure = modelbench.resolution(nominal, curve, modelbench.RESOLUTION_TEMP, DR10_SEED,
-                                   seeds=DR10_SEEDS, readout_noise=False)
+    figure = modelbench.resolution(nominal, curve, DR10_SEED, seeds=DR10_SEEDS, readout_noise=False)
     print(f"dr10_resolution_c = {figure:.5f}")
     return abs(figure / DR10_RESOLUTION - 1) <= DR10_TOLERANCE
 
