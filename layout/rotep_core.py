@@ -325,7 +325,7 @@ def core_rows():
         mos(n, 0.15, 1, ["vwn", "VSSA"], ["PDB"], "VSSA", lvt=False),
         mos(p, 0.15, 1, ["vwp", "VDDA"], ["PDX"], "VDDA", lvt=False),
         mos(p, 2, 1, ["vrp", "vwp"], ["VBP"], "VDDA"),
-        mos(p, 0.5, 8, ["VSSA", "vrp"], ["VBP"], "vrp"),
+        mos(p, 0.5, 5, ["VSSA", "vrp"], ["VBP"], "vrp"),
         mos(p, 0.15, 1, ["iwa", "VDDA"], ["PDX"], "VDDA", lvt=False),
         mos(p, 2, 0.53, ["fa", "iwa"], ["VBP"], "VDDA"),
         mos(p, 2, 0.53, ["iwb", "fb"], ["VBP"], "VDDA"),

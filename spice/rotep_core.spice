@@ -94,7 +94,7 @@ xvwn vwn PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * VCMFB would track the source better, but it ties both boosters into the common-mode loop
 xvwp vwp PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvsp vrp VBP vwp VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvfp VSSA VBP vrp vrp sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NMOS boosters, PMOS pair against vrn (18 uA) and a common-source second stage (8 uA)
 * The pair runs 18 uA for loop gain at f_drive, where the folding node's quadrature swing times
