@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import etf, master, model, modelbench
+from . import etf, master, model
 
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 CONVERSION_TEMPS = (-40.0, 27.0, 125.0)
@@ -106,14 +106,20 @@ class Die:
     temp: float
     parameters: model.Parameters
     source: str
+    characterised: dict = None
+
+    def block_runs(self):
+        """The die's parameters by the temperature of each block run."""
+        return self.characterised or {self.temp: self.parameters}
 
 
 def read_die(path):
     try:
         record = json.loads(Path(path).read_text())
         parameters = model.Parameters(**{name: float(record["parameters"][name]) for name in master.FIELDS})
-        return Die(str(record["corner"]), str(record["sample"]), float(record["temp"]), parameters, str(path))
-    except (OSError, ValueError, KeyError, TypeError, model.ModelError) as error:
+        characterised = master.read_die(record) if "characterised" in record else None
+        return Die(str(record["corner"]), str(record["sample"]), float(record["temp"]), parameters, str(path), characterised)
+    except (OSError, ValueError, KeyError, TypeError, AttributeError, model.ModelError) as error:
         raise DatasheetError(f"cannot read model parameters from {path}: {error}") from None
 
 
@@ -135,7 +141,7 @@ def samples_by_corner(dice, corners):
 
 def readout_errors(dice, curve, temperatures=TEMPERATURES):
     """Temperature error of every die at every temperature, the noise-free LEN = 1 conversion as in the model bench."""
-    lanes = [lane for die in dice for lane in modelbench.carried(die.parameters, curve, die.temp, temperatures)]
+    lanes = [lane for die in dice for lane in master.carry(die.block_runs(), curve, temperatures)]
     phases = model.etf_conversions(lanes, list(temperatures) * len(dice))
     readings = curve.temperature(phases).reshape(len(dice), len(temperatures))
     return readings - np.asarray(temperatures)

@@ -98,6 +98,17 @@ def test_readout_error_of_a_known_lag_and_its_sign():
     assert errors[2] == pytest.approx(-0.1 / slope, abs=0.03)
 
 
+def test_die_characterised_at_both_ends_reads_its_own_lag_between_them():
+    temperatures = [-40.0, 27.0, 125.0]
+    curve = master.load()
+    ends = {temp: dataclasses.replace(curve.parameters_at(temp), lag_deg=curve.parameters_at(temp).lag_deg + 0.1)
+            for temp in (-40.0, 125.0)}
+    die = datasheet.Die("ss_hot", "1", 125.0, ends[125.0], "case", ends)
+    errors = datasheet.readout_errors([die], curve, temperatures)[0]
+    slope = np.array([(etf.phase_deg(temp + 0.5) - etf.phase_deg(temp - 0.5)) for temp in temperatures])
+    assert errors == pytest.approx(0.1 / slope, abs=0.03)
+
+
 def test_spread_is_mean_and_three_sample_sigmas_in_either_order():
     for rows in ([[1.0, 0.0], [3.0, 0.0]], [[3.0, 0.0], [1.0, 0.0]]):
         mean, three_sigma = datasheet.spread(rows)
