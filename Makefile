@@ -3,8 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/rotep.toml
 TEMP ?= 27
 CODE ?= 18
+TOLERANCE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+TOLERANCE_JOBS ?= 3
 
-.PHONY: all cosim layout typ corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 datasheet logic flow test pytest signoff pending clean
+.PHONY: all cosim layout typ tolerance corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 datasheet logic flow test pytest signoff pending clean
 
 all: cosim build/extracted/rotep_core_sim.spice
 
@@ -36,6 +38,12 @@ layout:
 typ: cosim build/extracted/rotep_core_sim.spice
 	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --samples 0 --out build/typ
 	$(PYTHON) -m rotep.sweep build/typ conv phase_deg phase_error_deg
+
+# reference runs at reltol 1e-5 take several times as long as the others
+tolerance: cosim build/extracted/rotep_core_sim.spice
+	$(SIGNOFF) sim benches/sweeps/tolerance.toml conv conv_reference testmode testmode_reference \
+	  --corner $(TOLERANCE_CORNERS) -j $(TOLERANCE_JOBS) --out build/tolerance; status=$$?; \
+	$(PYTHON) -m rotep.tolerance build/tolerance --corners $(TOLERANCE_CORNERS) && exit $$status
 
 corners: cosim build/extracted/rotep_core_sim.spice
 	$(SIGNOFF) sim $(CONFIG) conv

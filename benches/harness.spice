@@ -2,9 +2,9 @@
 * the including deck adds the ETF between heat_b, etfp and etfn, and sets en_at, test and code
 .param en_at=0.5u test=0 code=18 long=0
 
-* The default charge tolerance of 1e-14 C held every chopper and driver edge to about 50 time
-* points. 1e-12 C halves the CPU time of a conversion and leaves its decoded count unchanged.
-.options chgtol=1e-12
+* chgtol 1e-12 halves the CPU time of a conversion, and reltol 1e-4 keeps the comparator's
+* threshold within its own offset. make tolerance proves the counts against reltol 1e-5.
+.options reltol=1e-4 chgtol=1e-12
 
 * supply
 vsupply supply 0 {vdd}

@@ -95,21 +95,26 @@ def parse_code(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--test", action="store_true", help="test mode at the code that signoff sets")
+    parser.add_argument("--reference-tolerance", action="store_true",
+                        help="the whole readout at reltol 1e-5 and the default chgtol, without the model")
     args = parser.parse_args(argv)
     started = time.process_time()
     env = signoff_env()
     folder = Path(env["dir"])
     if args.test:
         code = parse_code(os.environ.get("SIGNOFF_CODE"))
-        found = readout.simulate(env, folder, "testmode", test=True, code=code)
+        found = timed(readout.simulate, env, folder, "testmode", test=True, code=code, reference=args.reference_tolerance)
         measured, mu = readout.phase(found, env["vdd"], test=True)
         print(f"phase_deg = {measured:.4f}")
         print(f"phase_error_deg = {measured - 5 * code:.4f}")
+        counts, _ = readout.halves(found, env["vdd"])
+        print(f"count_first_half = {counts[0]}")
+        print(f"count_second_half = {counts[1]}")
     else:
         readout_noise = noise_estimate(env, folder)
         seed = NOISE_SEED + 2 * noise_seed(env)
         sources = noise_sources(env, folder, readout_noise, seed)
-        found = readout.simulate(env, folder, "conv", noise=sources)
+        found = timed(readout.simulate, env, folder, "conv", noise=sources, reference=args.reference_tolerance)
         measured, mu = readout.phase(found, env["vdd"])
         print(f"input_noise_estimate_nv = {readout_noise * 1e9:.3f}")
         print(f"phase_deg = {measured:.4f}")
@@ -121,8 +126,8 @@ def main(argv=None):
 
         # the model on the same conversion, with parameters from this corner's block runs
         # A mismatch sample is left out: the block deck draws mismatch in its own device order,
-        # so its die is not the one that this conversion ran.
-        if not env.get("seed"):
+        # so its die is not the one that this conversion ran. A reference run compares counts only.
+        if not env.get("seed") and not args.reference_tolerance:
             parameters, _ = blocks.measure(env, folder, with_noise=False)
             predicted = model_counts(parameters, env, readout_noise, seed, starts)
             model_phase = model.phase_deg(predicted[:, None], readout.SHORT_WINDOWS // 2)[0]
@@ -135,6 +140,14 @@ def main(argv=None):
     print(f"outp_peak_v = {outp:.4f}")
     print(f"outn_peak_v = {outn:.4f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.1f}")
+
+
+def timed(simulate, *args, **options):
+    """Run the whole-readout simulation and print its own CPU time, apart from the bench's other runs."""
+    before = children_cpu()
+    found = simulate(*args, **options)
+    print(f"readout_cpu_s = {children_cpu() - before:.1f}")
+    return found
 
 
 def children_cpu():

@@ -14,6 +14,9 @@ ENABLE_AT = 0.5e-6
 COSIM = ROOT / "build" / "rotep_cosim.so"
 CONTROLLER = ROOT / "rtl" / "rotep_ctrl.sv"
 
+# tolerances that every harness tolerance is proven against, set after the harness's own
+REFERENCE_OPTIONS = ".options reltol=1e-5 chgtol=1e-14"
+
 
 def reset_periods(source=CONTROLLER):
     """The controller's RESET_PERIODS default, read from its source so that the two never differ."""
@@ -63,8 +66,11 @@ def half_measures(windows=SHORT_WINDOWS):
     return lines
 
 
-def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
-    """A transient deck of one conversion; DOUT is read at the end, after exactly one DONE."""
+def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS, reference=False):
+    """A transient deck of one conversion; DOUT is read at the end, after exactly one DONE.
+
+    With reference set, the reference tolerances follow the harness and replace its own.
+    """
     if not COSIM.is_file():
         raise RunError(f"{COSIM} is missing: run 'make cosim' first")
     if not 0 <= code <= 71:
@@ -74,7 +80,7 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS):
     lines = [f"* rotep conversion at {env['corner']}, {'test code ' + str(code) if test else 'ETF'}",
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice", "",
-             harness, f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
+             harness, *([REFERENCE_OPTIONS] if reference else []), f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
              *(thermopile_at_rest() if test else etf_with_noise(noise)), "",
              f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
              ".meas tran done_time when v(done_b)={vddd/2} rise=1",

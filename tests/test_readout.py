@@ -104,3 +104,48 @@ def test_noise_seed_from_signoff():
     for garbled in ("x", "1.5", "-1"):
         with pytest.raises(RunError):
             noise_seed({"noise_seed": garbled})
+
+
+def options_in(text):
+    """Each option's last setting, as ngspice takes it."""
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".options"):
+            found.update(item.split("=") for item in line.split()[1:])
+    return found
+
+
+def test_reference_tolerance_overrides_the_harness(tmp_path, monkeypatch):
+    cosim = tmp_path / "rotep_cosim.so"
+    cosim.write_text("")
+    monkeypatch.setattr(readout, "COSIM", cosim)
+    env = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    harness = options_in(readout.deck(env, tmp_path))
+    reference = options_in(readout.deck(env, tmp_path, reference=True))
+    assert reference == {"reltol": "1e-5", "chgtol": "1e-14"}
+    assert float(harness["reltol"]) > 1e-5
+    assert options_in(readout.deck(env, tmp_path, test=True, code=12, reference=True)) == reference
+
+
+def test_mode_prints_each_half_and_passes_the_reference_on(tmp_path, monkeypatch, capsys):
+    from rotep import conv
+
+    found = found_for(53 + 52)
+    for number, starts in enumerate(readout.expected_starts()):
+        found[f"release_{('first', 'second')[number]}"] = starts[0] + 0.5e-9
+        for index in range(64):
+            found[f"chp_{number}_{index}"] = 1.8 if index < (53, 52)[number] else 0.0
+    found.update(outp_peak=0.9, outn_peak=0.9)
+    calls = []
+    monkeypatch.setattr(readout, "simulate", lambda *args, **options: calls.append(options) or found)
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / name))
+    for name, value in {"DIR": str(tmp_path), "TEMP": "27", "VDD": "1.8", "CORNER": "tt", "CODE": "12"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    conv.main(["--test", "--reference-tolerance"])
+    out = capsys.readouterr().out
+    assert "count_first_half = 53\ncount_second_half = 52\n" in out
+    assert calls == [{"test": True, "code": 12, "reference": True}]
+    conv.main(["--test"])
+    assert calls[-1]["reference"] is False
