@@ -2,9 +2,10 @@
 * the including deck adds the ETF between heat_b, etfp and etfn, and sets en_at, test and code
 .param en_at=0.5u test=0 code=18 long=0
 
-* chgtol 1e-12 halves the CPU time of a conversion, and reltol 1e-4 keeps the comparator's
-* threshold within its own offset. make tolerance proves the counts against reltol 1e-5.
-.options reltol=1e-4 chgtol=1e-12
+* reltol 1e-4 with chgtol 1e-13, and time points forced at every comparator decision (rotep.readout),
+* count as reltol 1e-5 does. With chgtol 1e-12 the solver stepped over the latch's regeneration, and a
+* conversion at tt decided -3.7 mV as high and lost a count in each half. make tolerance compares them.
+.options reltol=1e-4 chgtol=1e-13
 
 * supply
 vsupply supply 0 {vdd}

@@ -57,6 +57,32 @@ def expected_starts(windows=SHORT_WINDOWS):
             for offset in (0, half + GAP_PERIODS)]
 
 
+# Time points forced after every comparator strobe (tick 16), from half a nanosecond ahead of the
+# clock edge. The latch regenerates with a time constant near 0.2 ns, and its nodes hold a few fC,
+# far below the charge tolerance, so without them the solver stepped over the decision and the
+# comparator decided -3.7 mV as high.
+STROBE_TICK = 16
+WINDOW_TICK = 18
+STROBE_STEPS_NS = (0, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10)
+
+
+def strobe_times(windows=SHORT_WINDOWS):
+    """Every comparator strobe from the first reset period to DONE."""
+    first = FIRST_WINDOW - (WINDOW_TICK - STROBE_TICK) / CLOCK - RESET_PERIODS * PERIOD
+    return [first + index * PERIOD for index in range(periods(windows) + 1)]
+
+
+def strobe_grid(windows=SHORT_WINDOWS):
+    """A PWL source on its own resistor whose corners put solver time points on every strobe."""
+    corners = [(0.0, 0.0)]
+    for strobe in strobe_times(windows):
+        for index, step in enumerate(STROBE_STEPS_NS):
+            corners.append((strobe - 0.5e-9 + step * 1e-9, 1e-6 * (index % 2)))
+    points = " ".join(f"{time:.12e} {level:g}" for time, level in corners)
+    return ["* time points at every comparator decision (readout.STROBE_STEPS_NS)",
+            f"vstrobes strobes 0 pwl({points})", "rstrobes strobes 0 1k"]
+
+
 def half_measures(windows=SHORT_WINDOWS):
     lines = [".meas tran release_first when v(intrst_b)={vddd/2} fall=1",
              ".meas tran release_second when v(intrst_b)={vddd/2} fall=2"]
@@ -82,6 +108,7 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS, re
              f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice", "",
              harness, *([REFERENCE_OPTIONS] if reference else []), f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
              *(thermopile_at_rest() if test else etf_with_noise(noise)), "",
+             *strobe_grid(windows), "",
              f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
              ".meas tran done_time when v(done_b)={vddd/2} rise=1",
              ".meas tran done_last when v(done_b)={vddd/2} rise=last",

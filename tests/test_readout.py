@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from rotep import readout
@@ -149,3 +150,17 @@ def test_mode_prints_each_half_and_passes_the_reference_on(tmp_path, monkeypatch
     assert calls == [{"test": True, "code": 12, "reference": True}]
     conv.main(["--test"])
     assert calls[-1]["reference"] is False
+
+
+def test_strobe_grid_sits_on_tick_16_of_every_period():
+    strobes = readout.strobe_times()
+    assert strobes[readout.RESET_PERIODS] == pytest.approx(readout.FIRST_WINDOW - 2 / readout.CLOCK, abs=1e-12)
+    assert np.diff(strobes) == pytest.approx(readout.PERIOD, abs=1e-12)
+    assert strobes[-1] >= readout.ENABLE_AT + readout.periods() * readout.PERIOD - readout.PERIOD
+
+    line = next(item for item in readout.strobe_grid() if item.startswith("vstrobes"))
+    numbers = [float(field) for field in line[line.index("(") + 1:line.rindex(")")].split()]
+    times = numbers[0::2]
+    assert np.all(np.diff(times) > 0)
+    assert len(times) == 1 + len(strobes) * len(readout.STROBE_STEPS_NS)
+    assert times[1] == pytest.approx(strobes[0] - 0.5e-9, abs=1e-15)
