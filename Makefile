@@ -36,6 +36,8 @@ layout:
 	$(PYTHON) layout/rotep_core.py build/layout/rotep_core.gds doc/rotep_core_layout.png
 
 typ: cosim build/extracted/rotep_core_sim.spice
+	@echo "simulating one conversion of the whole readout (2 x 64 windows, 1.57 ms) at tt and $(TEMP) degC with the"
+	@echo "extracted core, the controller and the bench ETF; this takes about 8 minutes on one core"
 	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --samples 0 --out build/typ
 	$(PYTHON) -m rotep.sweep build/typ conv phase_deg phase_error_deg
 
