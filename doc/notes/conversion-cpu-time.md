@@ -11,4 +11,4 @@ Removing the clock bridge would save another 14%, but the bridge keeps the contr
 The drivers then went from 166 to 74 transistors, but the boosters on tracking references and the power-down clamps grew the core to 101, so the readout holds about 260. Two more options were tried on a 60 us run and on a full conversion at tt. With bypass=1 the conversion took a third less CPU but decoded one count lower (75 against 76), so it is not used. KLU took ten times the Newton iterations. The breakpoints of the clock bridge now cost 6% of the iterations. In the CI run of commit 9aa6f75, with eight runs in parallel on 8 cores, a conversion took 4.1 to 6.1 CPU-minutes and a test-mode run 4.4 to 5.4, and the whole run 139 CPU-minutes. Both are over the plan's 5 and 120, and stay open.
 
 ## After the output branch and the tolerance change
-Resolving the comparator's decisions needs the charge tolerance at 1e-13 with time points forced at every strobe (note on comparator decisions and the charge tolerance). Under the same load of about 18 processes on 8 cores, a conversion then took 390 to 425 readout CPU-seconds against 270 to 310 at chgtol 1e-12, and a test-mode run 440 to 500 against 225 to 275, so the test-mode runs, which count with wide margins, pay the most. The model bench now characterises every die at two or three temperatures (17 to 26 CPU-seconds a die), and its planted fault reruns the readout_error row at every corner once that row passes. Three ways to win the time back were looked at and not taken yet: a clock with a 1% duty cycle that would drop the toggle bridge's breakpoints (about 12% of a 29-period run), saving only the vectors that the measures read, and ending the run a quarter period after DONE instead of one and a half. Each changes the harness, so each needs the tolerance comparison again, and none was proven on the present circuit. The CPU time of the whole CI run stays open.
+Resolving the comparator's decisions needs the charge tolerance at 1e-13 with time points forced at every strobe (note on comparator decisions and the charge tolerance). Under the same load of about 18 processes on 8 cores, a conversion then took 390 to 425 readout CPU-seconds against 270 to 310 at chgtol 1e-12, and a test-mode run 440 to 500 against 225 to 275, so the test-mode runs, which count with wide margins, pay the most. The model bench now characterises every die at two or three temperatures (17 to 26 CPU-seconds a die), and its planted fault reruns the readout_error row at every corner once that row passes. Three ways to win the time back were looked at and not taken yet: a clock with a 1% duty cycle that would drop the toggle bridge's breakpoints (about 12% in a short run of the first drawn core), saving only the vectors that the measures read, and ending the run a quarter period after DONE instead of one and a half. Each changes the harness, so each needs the tolerance comparison again, and none was proven on the present circuit. The CPU time of the whole CI run stays open.
