@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, L1 to L4 by drawing and extracting the core, and R4-1 to R4-3 by the behavioural model and its block runs. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, L1 to L4 by drawing and extracting the core, R4-1 to R4-3 by the behavioural model and its block runs, and R5-1 to R5-7 by the runs that followed the change of the output branch. DR16 to DR20 come from a reading of the plan after the first drawn core, and are covered by the runs named beside them. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,8 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - L3
      - Magic's netlist holds each finger as a device and about 1,300 capacitors, which made a conversion 40% slower than the schematic (103 against 74 CPU-seconds for the first 150 us).
      - medium
-     - The readout simulates layout/reduce.py's form of that netlist: parallel fingers merged and named as the schematic's devices, couplings under 1 fF moved to ground at both of their nets, so no net loses capacitance. It took 59 CPU-seconds for the same 150 us. signoff checks that it matches the schematic and holds at least half of Magic's capacitance.
-     - A conversion at tt on the full Magic netlist read +0.80° (766 CPU-seconds) and on the reduced one -0.07° (396 CPU-seconds), one count a half apart, in runs of commit 1b1a3af's circuit. The core noise row of signoff/rotep_core.toml runs on Magic's full netlist.
+     - The readout simulates layout/reduce.py's form of that netlist: parallel fingers merged by orientation as m copies of the drawn finger and named as the schematic's devices, couplings under 1 fF moved to ground at both of their nets. reduce.py refuses an output whose junction area, perimeter or capacitance differs from Magic's on any net (note on junction area in the reduced extraction).
+     - Tests of layout/reduce.py, including two fingers drawn in opposite orientations. `make reduction` runs the model bench on both netlists: the lag beyond the input pole reads 0.0273° reduced and 0.0272° full at tt and 27 °C, and 0.0457° and 0.0456° at ss_hot (commit 808de57), against 0.003° allowed.
    * - L4
      - Offset and noise of the drawn core against the schematic at ss_hot and ff_hot.
      - medium
@@ -190,15 +190,75 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R4-1
      - The integrator current lags the thermopile voltage by 0.28° more than the input pole at tt and 27 °C, 0.49° at ss_hot, and mismatch spreads the lag by 0.036° (sigma) at tt. The folding nodes swing in quadrature at 85 kHz, where the NMOS boosters have little gain left, and the input pair's output conductance (gm/gds of 20) turns that swing into quadrature current. The master curve holds the nominal lag, but its spread alone gives a readout error of −0.49 to 0.49 °C (mean ± 3 sigma) at tt and up to 1.09 °C at ss_hot.
      - high
-     - The NMOS boosters' input pair runs 12 uA instead of 3 uA, for 46 dB of loop gain at 100 kHz instead of 32, with the second stage at 4 uA to keep the phase margin (notes on front-end lag and on the booster phase margin of the drawn core). Cascoding the input pair on vrn was tried and dropped, because it left the pair without headroom at ss_hot and ff_hot.
-     - The model bench as the readout_error row at every corner over 10 samples. The row stays open at -0.31 to 0.33 °C (tt) and up to 0.60 °C (ss_hot), mean ± 3 sigma, from about ±0.8 °C before the change.
+     - The NMOS cascodes carry 30 uA a side from 68 uA sinks, the cascodes are 130/0.25, and the NMOS boosters run 18 uA in their pair and 8 uA in their second stage, so the folding node's impedance 1/(gm_c (1 + A)) at 85 kHz is 5.4 to 6.3 times lower than in the first drawn core at every corner (notes on front-end lag and on the booster phase margin of the drawn core). Cascoding the input pair was tried twice and dropped.
+     - The model bench prints the lag beyond the input pole of every die at each of its temperatures, and its readout_error row holds at every corner over 10 samples: -0.11 to 0.08 at tt, -0.12 to 0.06 at ss_cold and ss_hot, and -0.00 to 0.06 at ff_hot °C, mean ± 3 sigma, in the `.ci/run` of commit 808de57.
    * - R4-2
      - One of ten mismatch samples of the model bench at ss_cold settles with both integrator outputs at 0.24 V, below the CMFB followers' range, in both the transient and the gmin-stepping operating point.
      - medium
-     - None kept. Mirroring the CMFB amplifier's share 1:2 held all 40 samples but cost the NMOS cascodes their headroom at ss_hot, and a higher reference then broke test mode at ss_cold (note on the CMFB range under mismatch). The model bench refuses a die whose common mode lies more than 0.3 V from the reference.
-     - The readout_error row at every corner over 10 samples, which counts a refused run as a failure. Open, and listed.
+     - The sink replica is fed with 16 uA through a 32/2 PMOS, so the sinks are 4.1 times the replica instead of 11, and the CMFB mirrors its amplifier 1:3 into a replica whose fixed part centres its span at every corner (note on the CMFB range under mismatch). The model bench refuses a die whose common mode lies more than 50 mV from 0.47 VDDA at any of its temperatures.
+     - `make cmrange` over 30 fixed-seed mismatch dies at tt and 30 at ss_cold (commit 42c9909): every die keeps its common mode, from -15.0 to +10.9 mV of 0.47 VDDA at tt and -27.7 to +1.2 mV at ss_cold, and the needed PMOS source current lies 8.7 to 13.2 sigma inside the CMFB's span. The readout_error row counts a refused die as a failure, and none was refused in the `.ci/run` of commit 808de57.
    * - R4-3
      - A thermopile switch drawn 160 um wide instead of 16 um, a slipped decimal point, adds about 0.16° of input lag.
      - high
      - None needed: it is the planted fault input_switch_oversized, aimed at the readout_error row.
-     - A model bench run of the patched copy at tt moved readout_error_c from −0.02 to 0.69 °C on the nominal die at 125 °C, and from 0.09 and −0.02 to 0.76 and 0.66 °C on mismatch samples 1 and 2. Sign-off cannot count the catch while the row fails without the fault, so the fault stands in the pending list.
+     - The fault is counted by sign-off in the `.ci/run` of commit 808de57: the patched copy misses the readout_error row, which holds without it.
+   * - R5-1
+     - At reltol 1e-4 with chgtol 1e-12, a conversion at tt counted 37 + 37 and one at ff_hot 26 + 25, against 38 + 38 and 25 + 25 at reltol 1e-5 with the default chgtol. The comparator's latch nodes hold a few fC, far under chgtol, so the solver stepped over its regeneration and decided -3.7 mV as high.
+     - high
+     - Solver time points at every comparator decision, and reltol 1e-4 with chgtol 1e-13 in the whole-readout harness (note on comparator decisions and the charge tolerance).
+     - `make tolerance` runs conv and test mode at CODE 12 and 24 at the four corners at both tolerances and compares both halves' counts; the README holds its table (commit e63c435). Not a CI row.
+   * - R5-2
+     - The model characterised each die at its corner's temperature only, so a die that lost its common mode at -40 °C was judged at 27 °C, and ss_cold and ss_hot each saw one end of the range.
+     - high
+     - Every die's block runs are made at -40 and 125 °C, and at 27 °C at tt, and its deviation from the nominal readout is interpolated between them (note on the model's die temperatures).
+     - The readout_error row at every corner, tests of rotep.master and rotep.modelbench.
+   * - R5-3
+     - The model started both halves from the reset state with the thermopile at rest (0.004 mV at ss_hot), where the transistor conversion read +0.47 and -0.58 mV right after the release.
+     - medium
+     - The reset state comes from a short transient with the ETF's sine applied through the reset and the release, and its mirror image for the second half.
+     - The model_agreement row at every corner: 0.00 at tt, ss_cold and ff_hot, and 0.86 at ss_hot (one count in one half)° in the `.ci/run` of commit 808de57.
+   * - R5-4
+     - The loops bench read a booster with 19° of phase margin as 79°, because cph unwrapped its phase upwards at a 20 MHz crossover.
+     - high
+     - The phase at crossover is folded into (-360°, 0] before the margin is taken (note on the loops bench's phase).
+     - The booster_phase_margin and cmfb_phase_margin rows at every corner: booster margins of 52.4 to 64.5° and common-mode margins of 51.2 to 62.7° in the `.ci/run` of commit 808de57.
+   * - R5-5
+     - With the NMOS boosters' pair at 24 uA, the booster loops crossed over at 15 to 21 MHz on the drawn core with 19° to 25° of margin, where the schematic kept 63°.
+     - high
+     - The pair runs 18 uA with a 21 um Miller cap and the second stage 8 uA (note on the booster phase margin of the drawn core).
+     - The booster_phase_margin row at every corner on the extracted core.
+   * - R5-6
+     - The CMFB's span sat off its centre, so every nominal die held its common mode 43 to 49 mV above 0.47 VDDA, and a 50 mV window would have refused many dies.
+     - medium
+     - The replica's fixed part is sized so that the amplifier sits balanced at every corner, within -13 to +7 mV of 0.47 VDDA on the nominal die.
+     - `make cmrange` (R4-2) and the common mode printed by the model bench at every temperature.
+   * - R5-7
+     - `make typ TEMP=70` was silent for 7.5 minutes on a clean clone before it printed the phase.
+     - low
+     - It first prints what it simulates and about how long it takes.
+     - `make typ TEMP=70` on a clean clone.
+   * - DR16
+     - More cascode current alone cannot meet the lag budget, and widening the cascode loads its booster.
+     - high
+     - See R4-1. The lag beyond the input pole goes as 1/gm_c twice over, through the folding node against the pair's gds and through the cascode's own gate capacitance, so the cascode is short (130/0.25) and carries 30 uA.
+     - The model bench prints the lag beyond the input pole of every die: 0.0276 / 0.0009° at tt, 0.0265 / 0.0013° at ss_cold, 0.0462 / 0.0013° at ss_hot and 0.0327 / 0.0008° at ff_hot (mean and sigma over 10 dies, at the corner's temperature) in the `.ci/run` of commit 808de57. Against tt at the same temperature it shifts by -0.0056 to +0.0077° on the nominal die.
+   * - DR17
+     - The leak rule of 10 ms was six times looser than the leak's own share of the error budget.
+     - high
+     - The integrator_leak row is 60 ms at every corner.
+     - The leak bench as the integrator_leak row: 421, 548, 365 and 201 ms in the `.ci/run` of commit 808de57.
+   * - DR18
+     - The CPU budget had no room for a tighter tolerance.
+     - high
+     - The tolerances are the ones under which counts equal those at reltol 1e-5 (R5-1), and time is to be won in the circuit and the harness only.
+     - .ci/run measured 198.5 CPU-minutes on 8 cores for commit 808de57. That is over the 180 limit, and the item stays open; the run shared the machine for its first half hour with the tolerance comparison.
+   * - DR19
+     - The readout-error budget left no margin for a 10-die estimate, and the CH1 driver delay had no row.
+     - medium
+     - The random column is held to 0.018°, and the CH1 driver delay is part of every die's lag.
+     - The model bench's readout_error row, with the lag, leak and CH1 delay of each die printed.
+   * - DR20
+     - A 0.1 V common-mode window accepted dies whose NMOS cascodes leave saturation at ss_hot.
+     - medium
+     - Every working die keeps its common mode within 50 mV of 0.47 VDDA, and the saturation margin holds with the common mode 50 mV off either way.
+     - The headroom bench moves the common mode to 0.47 VDDA ± 50 mV through equal offsets at the CMFB's sense inputs, as the saturation_margin row: 80.3, 75.4, 57.6 and 58.8 mV in the `.ci/run` of commit 808de57. The model bench refuses a die outside 50 mV.

@@ -21,39 +21,82 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist (parallel fingers merged and named as the schematic's devices, couplings under 1 fF moved to ground at both nets), with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of the same corner and die). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit ca6fd6d with an empty HOME. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Test mode runs without input noise.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Test mode runs without input noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | 1.59 | -0.11 | extracted core |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | extracted core |
-| decimated phase error, 2 mismatch samples (deg) | ±2 | | | | -0.11 / -0.11 | extracted core |
-| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 1.70 (missed) | 0.00 | model and extracted core |
-| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / -0.70 / -1.88 | 0.47 / 0.00 / -0.47 | extracted core |
-| readout error, mean ± 3 sigma of the samples that keep their common mode (°C) | ±0.2 | -0.28 to 0.27 (9 of 10) | -0.09 to 0.36 (7 of 10) | -0.26 to 0.51 (9 of 10) | -0.28 to 0.24 (10 of 10) | model |
-| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.059 | 0.066 | 0.066 | 0.049 | model |
-| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) | | 0.271 | 0.271 | 0.271 | 0.271 | model |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.39 | 11.00 | 10.68 | extracted core |
-| wake-up from EN (us) | ≤ 100 | 6.8 | 7.7 | 7.5 | 5.9 | extracted core |
-| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.003 | -0.005 | -0.004 | -0.007 | extracted core |
-| analog supply current while converting (uA) | ≤ 400 | 148 |  |  |  | extracted core |
-| power-down current (uA) | ≤ 1 |  |  |  | 0.068 | extracted core |
-| CMFB phase margin (deg) | ≥ 45 | 77.3 | 78.4 | 78.1 | 74.7 | extracted core |
-| worst booster phase margin (deg) | ≥ 45 | 63.2 | 63.5 | 66.2 | 60.6 | extracted core |
-| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 4.9 / 0 | 4.6 / 0 | 2.8 / 0 | extracted core |
-| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | -1.83 to 2.14 | -2.85 to 3.14 | extracted core |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.187 | 0.175 | 0.204 | 0.219 | extracted core |
-| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 89.9 | 72.0 | 53.0 | 69.4 | extracted core |
-| integrator leak time constant (ms) | ≥ 10 | 861 | 1297 | 707 | 351 | extracted core |
-| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
-| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 | | | | logic |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
+| decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
+| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
+| test-mode phase error, CODE 12 / 18 / 24, no readout noise (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | extracted core |
+| readout error, mean ± 3 sigma over the dies (°C) | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
+| lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0276 / 0.0009 | 0.0265 / 0.0013 | 0.0462 / 0.0013 | 0.0327 / 0.0008 | model |
+| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
+| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 5.0 | 6.0 | 5.9 | 4.2 | extracted core |
+| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
+| analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
+| power-down current (uA) | ≤ 1 |  |  |  | 0.105 | extracted core |
+| CMFB phase margin (deg) | ≥ 45 | 57.3 | 62.7 | 60.1 | 51.2 | extracted core |
+| worst booster phase margin (deg) | ≥ 45 | 57.1 | 62.0 | 64.5 | 52.4 | extracted core |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.9 / 0 | 5.2 / 0 | 4.8 / 0 | 3.0 / 0 | extracted core |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -1.67 to 2.24 | -1.82 to 2.17 | extracted core |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.189 | 0.178 | 0.206 | 0.217 | extracted core |
+| smallest saturation margin, ±0.25 V a side, common mode at 0.47 VDDA ± 50 mV (mV) | ≥ 50 | 80.3 | 75.4 | 57.6 | 58.8 | extracted core |
+| integrator leak time constant (ms) | ≥ 60 | 421 | 548 | 365 | 201 | extracted core |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 |  |  |  | logic |
+| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 |  |  |  | logic |
 
-| figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot |
+| figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core (Magic) |
+| core area, DRC and LVS | | 78583 um², Magic and KLayout clean, LVS match | | | | layout |
+
+Every row of the specification holds at every corner except the stretch row for resolution, which the ETF's Johnson noise alone keeps at about 0.05 °C rms at 125 °C, and the CPU time of the CI run, which stands open in signoff/pending. The planted faults cmfb_compensation_slip, tsq_not_inverted, startup_device_missing and input_switch_oversized are caught in signoff/rotep.toml, and cascode_gate_swapped by LVS in signoff/rotep_core.toml. Test mode runs without the readout's noise, because with the ETF disconnected any source ahead of the pair would sit inside the IP.
+
+### Output branch and front-end lag
+
+The NMOS cascodes of the first drawn core carried only 7 uA a side, the difference between 44 uA sinks and the pair's halves. Their small gm made the folding nodes soft at 85 kHz, so the pair's output conductance turned the nodes' quadrature swing into 0.14 to 0.19° of lag beyond the input pole, and every tail-to-sink mismatch moved that lag and the current that the CMFB had to supply. The cascodes now carry 30 uA from 68 uA sinks fed by a 16 uA replica, the cascodes are 130/0.25 and the NMOS boosters run 18 uA in their pair. The folding node's swing per volt of input fell 5.4 to 6.3 times at every corner (schematic runs of the lag deck), and on the drawn core the lag beyond the input pole of the nominal die reads:
+
+| lag beyond the input pole at 85 kHz (deg) | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| tt | 0.0217 | 0.0274 | 0.0381 |
+| ss_cold / ss_hot | 0.0261 | | 0.0458 |
+| ff_hot | 0.0180 | | 0.0325 |
+
+The shift against tt at the same temperature stays within -0.0056 to +0.0077°, and the table of results gives its mean and sigma over the model bench's dies.
+
+`make cmrange` wakes the readout from power-down over 30 fixed-seed mismatch dies at tt and 30 at ss_cold, frees the integrator, and reads each die's common mode, the current that its PMOS sources need and the span that its CMFB can set (commit 42c9909):
+
+| corner | common mode less 0.47 VDDA, mean / sigma / range (mV) | needed PMOS source current, mean / sigma (uA) | CMFB span (uA) | needed current inside the span's ends (sigma) | dies lost or more than 50 mV off |
 |---|---|---|---|---|---|
-| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.40 | 11.02 | 10.68 | extracted core (Magic) |
-| core area, DRC and LVS | | 58506 um², Magic and KLayout clean, LVS match | | | | layout |
+| tt | -0.0 / 7.6 / -15.0 to +10.9 | 30.4 / 1.30 | 13.3 to 47.5 | 13.2 and 13.1 | 0 of 30 |
+| ss_cold | -11.1 / 8.5 / -27.7 to +1.2 | 21.8 / 1.31 | 8.4 to 33.2 | 10.3 and 8.7 | 0 of 30 |
 
-The model agreement at ss_hot (one count in each half) and the readout error miss their limits and stand in signoff/pending. The readout error comes from the front end's lag beyond the input pole, which the boosters' higher gain at f_drive cut to about half (note on front-end lag), and from the CMFB's span, with which 5 of the 40 model dies lose their integrator common mode and are refused, so the row has no statistic (note on the CMFB range under mismatch). The resolution row is a stretch row, printed as unmet, because the ETF's Johnson noise alone gives about 0.05 °C rms at 125 °C. Test mode at ss_hot reads two counts low at CODE 12 and 24, which is the quantization bound of two halves of 64 windows (one count of 0.70° a half). The planted faults cmfb_compensation_slip, tsq_not_inverted and startup_device_missing are caught in signoff/rotep.toml and cascode_gate_swapped by LVS in signoff/rotep_core.toml. input_switch_oversized moves the readout error by about 0.7 °C but cannot be counted while the row fails without it, and stands in the pending list.
+### Solver tolerance
+
+The whole-readout runs use reltol 1e-4 and chgtol 1e-13, with solver time points forced at every comparator decision. At chgtol 1e-12 the solver stepped over the comparator latch's regeneration, so a conversion at tt decided -3.7 mV as high and counted 37 + 37, and one at ff_hot 26 + 25, against 38 + 38 and 25 + 25 at reltol 1e-5 (note on comparator decisions and the charge tolerance). `make tolerance` runs every conversion and test-mode run of the table below at both tolerances and compares both halves' counts (commit e63c435, under heavy load, so the CPU seconds are high):
+
+| corner | run | counts at the harness's tolerance | counts at reltol 1e-5, default chgtol | equal | CPU-seconds, harness / reference |
+|---|---|---|---|---|---|
+| tt | conversion | 38 + 38 | 38 + 38 | yes | 437 / 1148 |
+| tt | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 500 / 1212 |
+| tt | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 495 / 1176 |
+| ss_cold | conversion | 47 + 48 | 47 + 48 | yes | 441 / 1138 |
+| ss_cold | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 457 / 1203 |
+| ss_cold | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 457 / 1199 |
+| ss_hot | conversion | 25 + 25 | 25 + 25 | yes | 417 / 1098 |
+| ss_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 440 / 1080 |
+| ss_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 439 / 1077 |
+| ff_hot | conversion | 25 + 25 | 25 + 25 | yes | 430 / 1165 |
+| ff_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 482 / 1067 |
+| ff_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 480 / 1064 |
+
+### Reduced extraction
+
+The readout simulates layout/reduce.py's form of Magic's netlist: parallel fingers merged by orientation as m copies of the drawn finger and named as the schematic's devices, and couplings under 1 fF moved to ground at both nets. reduce.py refuses any output whose junction area, perimeter or capacitance differs from Magic's on a net. `make reduction` runs the model's block runs on both netlists: the lag beyond the input pole reads 0.0273° reduced and 0.0272° full at tt and 27 °C, and 0.0457° and 0.0456° at ss_hot (commit 42c9909), within the 0.003° that the plan allows.
 
 ![Layout of rotep_core](doc/rotep_core_layout.png)
 
@@ -66,15 +109,18 @@ Sweeps outside CI, each printed by its make target:
 | `make mismatch`, 10 samples each at ss_hot and ff_hot | 3df18a1 | every sample within ±2°: mean -0.03°, sigma 0.83°, from -1.83° (ss_hot) to +0.74° |
 | `make dr9`, 2 samples at ss_cold | 3df18a1 | 0.86° on both, highest integrator output 0.79 V on either side |
 | `make dr4`, 20 noise seeds at ss_hot | e0eaa1d | mean -0.20°, sigma 0.55°, from -0.97° to +0.74° |
-| `make dr3`, the model at ss_hot with two noise seeds | 16474b8 | readout_error_c 0.3561 °C with both seeds |
-| `make dr7`, the model in test mode at CODE 18 over 2 × 16384 windows | 16474b8 | 90.00000° |
-| `make dr10`, 50 seeds with the readout's noise at zero | 16474b8 | 0.0478 °C rms, 6.7% under the 0.0512 °C of analysis |
+| `make cmrange`, 30 mismatch dies each at tt and ss_cold | 42c9909 | every die keeps its common mode, -27.7 to +10.9 mV from 0.47 VDDA; needed PMOS source current 8.7 to 13.2 sigma inside the CMFB's span |
+| `make reduction`, the model's block runs on the reduced and on Magic's full netlist | 42c9909 | lag beyond the input pole +0.0001° apart at tt and at ss_hot |
+| `make tolerance`, conv and test mode at CODE 12 and 24 at four corners and two tolerances | e63c435 | all 12 runs count the same at reltol 1e-4 with chgtol 1e-13 and at reltol 1e-5 with the default chgtol; at chgtol 1e-12 the conversions at tt and ff_hot had counted 37 + 37 and 26 + 25 |
+| `make dr3`, the model at ss_hot with two noise seeds | 3a20816 | readout_error_c -0.0661 °C with both seeds |
+| `make dr7`, the model in test mode at CODE 18 over 2 × 16384 windows | 3a20816 | 90.00000° |
+| `make dr10`, 50 seeds with the readout's noise at zero | 3a20816 | 0.0507 °C rms, 1% under the 0.0512 °C of analysis |
 
-The mismatch, DR9 and DR4 runs were made on the schematic before the core was drawn, and the DR3, DR7 and DR10 runs on the schematic core before its boosters were changed.
+The mismatch, DR9 and DR4 runs were made on the schematic before the core was drawn, and the DR3, DR7 and DR10 runs on the first drawn core with the model that characterises every die at both ends of the range. They have not been run again on the present core. The cmrange, reduction and tolerance runs are on the present core.
 
-Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on the schematic at commit 8a2a727. Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). After the resizing that followed, only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open. They have not been run again on the drawn core.
+Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on the schematic at commit 8a2a727. Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). After the resizing that followed, only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open. They have not been run again on the drawn core. None of the crossed corners has been run on the present core, whose output branch carries 30 uA a side.
 
-That `.ci/run` took 28.3 minutes and 187.8 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes. The run before it, on commit 5041a66 with the same circuit, took 197.1. The 21 whole-readout runs (nine conversions and twelve test-mode runs) take about 143 of them, at 5.6 to 8.7 CPU-minutes a conversion and about 6.7 a test-mode run; the CPU time stands open in signoff/pending. The reduced extraction of the core ran faster than its schematic (59 against 74 CPU-seconds for the first 150 us of a conversion), so the drawn core itself adds no time.
+That `.ci/run` took 41.9 minutes and 198.5 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes, and the item stays open in signoff/pending. For its first half hour it shared the machine with the tolerance comparison, which inflates both figures. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does, against 5 to 6 at the charge tolerance that let the comparator's decisions go wrong, and the model bench, which now characterises every die at two or three temperatures and reruns for its planted fault, takes about 30 (note on CPU time).
 
 ## Use
 
@@ -83,7 +129,7 @@ Two commands do all the set-up and the work:
     make typ TEMP=70     # one conversion of the whole readout at tt and 70 °C, printing the decoded phase and its error
     make test            # pytest, then signoff run on every configuration, then the open items
 
-`make layout` draws the core and its picture, `make model` runs the model bench at tt, `make master` rebuilds the master curve, `make datasheet` redraws the datasheet's plots from the last signoff run, and `make dr3`, `make dr7` and `make dr10` run the model's design-review cases. `make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
+`make layout` draws the core and its picture, `make model` runs the model bench at tt, `make master` rebuilds the master curve, `make datasheet` redraws the datasheet's plots from the last signoff run, and `make dr3`, `make dr7` and `make dr10` run the model's design-review cases. `make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. `make tolerance` compares every conversion and test-mode run of the harness with reltol 1e-5 at the four corners, `make cmrange` reads the common mode and the CMFB's span over 30 mismatch dies at tt and ss_cold, and `make reduction` compares the model's lag on the reduced and full extractions. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
 
 ## Tools
 

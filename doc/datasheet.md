@@ -165,51 +165,46 @@ A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 driv
 
 <!-- results tables begin -->
 
-The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit ca6fd6d on a clean clone. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow.
+The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit 808de57 on a clean clone, which ended in SIGNOFF PASS for both. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow. Test-mode figures carry no readout noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | 1.59 | -0.11 | extracted core |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 | | | | extracted core |
-| decimated phase error, 2 mismatch samples (deg) | ±2 | | | | -0.11 / -0.11 | extracted core |
-| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 1.70 (missed) | 0.00 | model and extracted core |
-| test-mode phase error, CODE 12 / 18 / 24 (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 1.88 / -0.70 / -1.88 | 0.47 / 0.00 / -0.47 | extracted core |
-| readout error, mean ± 3 sigma of the samples that keep their common mode (°C) | ±0.2 | -0.28 to 0.27 (9 of 10) | -0.09 to 0.36 (7 of 10) | -0.26 to 0.51 (9 of 10) | -0.28 to 0.24 (10 of 10) | model |
-| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.059 | 0.066 | 0.066 | 0.049 | model |
-| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) | | 0.271 | 0.271 | 0.271 | 0.271 | model |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.39 | 11.00 | 10.68 | extracted core |
-| wake-up from EN (us) | ≤ 100 | 6.8 | 7.7 | 7.5 | 5.9 | extracted core |
-| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.003 | -0.005 | -0.004 | -0.007 | extracted core |
-| analog supply current while converting (uA) | ≤ 400 | 148 |  |  |  | extracted core |
-| power-down current (uA) | ≤ 1 |  |  |  | 0.068 | extracted core |
-| CMFB phase margin (deg) | ≥ 45 | 77.3 | 78.4 | 78.1 | 74.7 | extracted core |
-| worst booster phase margin (deg) | ≥ 45 | 63.2 | 63.5 | 66.2 | 60.6 | extracted core |
-| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 4.9 / 0 | 4.6 / 0 | 2.8 / 0 | extracted core |
-| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 | | | -1.83 to 2.14 | -2.85 to 3.14 | extracted core |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.187 | 0.175 | 0.204 | 0.219 | extracted core |
-| smallest saturation margin, ±0.25 V a side (mV) | ≥ 50 | 89.9 | 72.0 | 53.0 | 69.4 | extracted core |
-| integrator leak time constant (ms) | ≥ 10 | 861 | 1297 | 707 | 351 | extracted core |
-| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
-| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 | | | | logic |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
+| decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
+| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
+| test-mode phase error, CODE 12 / 18 / 24, no readout noise (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | extracted core |
+| readout error, mean ± 3 sigma over the dies (°C) | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
+| lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0276 / 0.0009 | 0.0265 / 0.0013 | 0.0462 / 0.0013 | 0.0327 / 0.0008 | model |
+| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
+| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 5.0 | 6.0 | 5.9 | 4.2 | extracted core |
+| lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
+| analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
+| power-down current (uA) | ≤ 1 |  |  |  | 0.105 | extracted core |
+| CMFB phase margin (deg) | ≥ 45 | 57.3 | 62.7 | 60.1 | 51.2 | extracted core |
+| worst booster phase margin (deg) | ≥ 45 | 57.1 | 62.0 | 64.5 | 52.4 | extracted core |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.9 / 0 | 5.2 / 0 | 4.8 / 0 | 3.0 / 0 | extracted core |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -1.67 to 2.24 | -1.82 to 2.17 | extracted core |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.189 | 0.178 | 0.206 | 0.217 | extracted core |
+| smallest saturation margin, ±0.25 V a side, common mode at 0.47 VDDA ± 50 mV (mV) | ≥ 50 | 80.3 | 75.4 | 57.6 | 58.8 | extracted core |
+| integrator leak time constant (ms) | ≥ 60 | 421 | 548 | 365 | 201 | extracted core |
+| controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 |  |  |  | logic |
+| controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 |  |  |  | logic |
 
-| figure from the drawn core alone (Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
+| figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 9.04 | 8.40 | 11.02 | 10.68 | extracted core (Magic) |
-| core area, DRC and LVS | | 58506 um², Magic and KLayout clean, LVS match | | | | layout |
+| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core (Magic) |
+| core area, DRC and LVS | | 78583 um², Magic and KLayout clean, LVS match | | | | layout |
 
-| nominal die at 125 °C | tt | ss | ff | netlist |
-|---|---|---|---|---|
-| readout error (°C) | -0.014 | 0.143 | -0.031 | model |
-| ETF spread, r one sigma (15 nm) long (°C) | 0.271 | 0.271 | 0.271 | model |
-| resolution at 1 mW and 1 S/s (°C rms, stretch, at most 0.05) | 0.059 | 0.066 | 0.049 | model |
-
-The ss column of the nominal die serves both ss_cold and ss_hot, because both run the ss process at 1.62 V and 125 °C there. The readout-error row of the specification has no statistic, because 5 of its 40 dies (one at tt, three at ss_cold, one at ss_hot) lose the integrator's common mode and the model bench refuses them; the table gives mean ± 3 sigma over the dies that keep it. Test mode at ss_hot reads two counts low at CODE 12 and 24, the quantization bound of two halves of 64 windows (one count of 0.70° a half).
+The lag beyond the input pole of the nominal die reads 0.0217, 0.0274 and 0.0381° at tt and -40, 27 and 125 °C, 0.0261 and 0.0458° at ss (-40 and 125 °C) and 0.0180 and 0.0325° at ff, so it moves by -0.0056 to +0.0077° against tt at the same temperature. ss_cold and ss_hot characterise the same dice, because both run the ss process at 1.62 V.
 
 <!-- results tables end -->
 
 ## Plots
 
-`make datasheet` (rotep/datasheet.py) writes the three plots below from the last `signoff run signoff/rotep.toml` (build/signoff/rotep) and the model. It reads spec/values.csv, the parameters that the model bench wrote for every die (spec/model/*/parameters.json) and the waveform that the wakeup bench wrote at tt, and it fails without writing a plot when any of them is missing. The plots committed here were written by `python3 -m rotep.datasheet` from the signoff run folder of the `.ci/run` of commit ca6fd6d. The model bench refused five dies whose integrator lost its common mode, and they wrote no parameters, so the readout-error plot shows the dies that keep it.
+`make datasheet` (rotep/datasheet.py) writes the three plots below from the last `signoff run signoff/rotep.toml` (build/signoff/rotep) and the model. It reads spec/values.csv, the parameters that the model bench wrote for every die (spec/model/*/parameters.json) and the waveform that the wakeup bench wrote at tt, and it fails without writing a plot when any of them is missing. The plots committed here were written by `python3 -m rotep.datasheet` from the signoff run folder of the `.ci/run` of commit 808de57, where every die kept its common mode.
 
 ![Decoded phase against temperature](datasheet_phase.png)
 
@@ -217,7 +212,7 @@ The master curve (model, nominal die at tt, LEN = 1) and the three conversions a
 
 ![Readout error against temperature](datasheet_readout_error.png)
 
-Readout error of every mismatch sample at every corner (model). The model bench's block parameters of each die are carried along the nominal readout to each temperature, as the model bench does for the readout_error row, and the dashed lines are the specification's ±0.2 °C. The band is the mean ± 3 sigma at each temperature, while the row takes the worst temperature of each sample first.
+Readout error of every mismatch sample at every corner (model). Each die's deviation from the nominal readout, from its block runs at -40 and 125 °C (and 27 °C at tt), is interpolated to each temperature, as the model bench does for the readout_error row, and the dashed lines are the specification's ±0.2 °C. The band is the mean ± 3 sigma at each temperature, while the row takes the worst temperature of each sample first.
 
 ![Wake-up at tt](datasheet_wakeup.png)
 
@@ -225,14 +220,11 @@ Tail current of the input pair and integrator common mode after EN at tt (extrac
 
 ## Open items
 
-These items stand in the sign-off pending list, and no release is cut while one does.
+These items stand in the sign-off pending list.
 
 | item | state |
 |---|---|
-| readout error | Missed at every corner (results above). The signal current lags the thermopile voltage beyond the input pole, and the corners and mismatch spread that lag more than the master curve can hold. Raising the NMOS boosters' gain at f_drive halved the spread (note "Front-end lag and the readout error"). |
-| model agreement | At ss_hot the transistors count one less than the model in each half (1.70°); the other corners agree exactly. |
-| CMFB range under mismatch | The CMFB spans only 5 to 9.5 uA of PMOS source current, and 5 of the 40 model dies lose the integrator's common mode (note "CMFB range under mismatch"). |
-| CPU time of a CI run | The CI runs of commits 5041a66 and ca6fd6d took 197.1 and 187.8 CPU-minutes on 8 cores, over the 180 limit. A conversion takes 5.6 to 8.7 CPU-minutes and a test-mode run about 6.7. |
+| CPU time of a CI run | The `.ci/run` of commit 808de57 took 198.5 CPU-minutes on 8 cores, over the 180 limit, part of it while sharing the machine. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does. |
+| replayed clock tick | A falling clock edge inside a rejected time step can be replayed to the controller, which then counts a tick twice, and the conversion bench allows DONE five ticks of slack. Every run at the harness's tolerance in the last tolerance comparison landed on its nominal ticks. |
 | test-mode noise | Test-mode runs carry no input noise, because with the ETF disconnected the bench has no place for an input-referred source ahead of the input pair. |
-| planted fault input_switch_oversized | The fault moves the model's readout error by about +0.7 °C at tt, but sign-off cannot count it while the row misses without the fault. |
-| crossed corners | Outside CI and on the schematic before the core was drawn, the saturation margin with 0.25 V a side reads -82 mV at fs, 1.62 V and 125 °C, where the CMFB amplifier leaves saturation, and 11 mV at ff, 1.62 V and 125 °C, set by the core's NMOS cascodes. |
+| crossed corners | Outside CI and on the schematic before the core was drawn, the saturation margin with 0.25 V a side read -82 mV at fs, 1.62 V and 125 °C and 11 mV at ff, 1.62 V and 125 °C. The crossed corners have not been run on the present core. |
