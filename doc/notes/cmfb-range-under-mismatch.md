@@ -16,4 +16,4 @@ The CMFB went back to 1:1 and 0.47 VDDA, where the headroom bench read 53 mV at 
 ## Fix
 Three things made the span too small for the spread. The needed current was the small difference of two large ones. Its largest share of mismatch came from one small device, the 8/2 PMOS that fed the sink replica, whose 2 to 3% the 11:1 sink ratio multiplied. And the span sat off its centre, so that the nominal die already held its common mode 43 to 49 mV above 0.47 VDDA.
 
-4. The output branch now carries 30 uA a side from a sink replica fed with 16 uA through a 32/2 PMOS (4.1:1). The CMFB mirrors its amplifier 1:3 (24/4 from 8/4, against the mirror's own mismatch) into a half-size replica whose fixed part is sized so that the amplifier sits balanced at every corner, with a 6 uA tail, 80 um followers and 8 pF a side for 51° to 63° of phase margin. `make cmrange` wakes the readout over 30 fixed-seed mismatch dies at tt and 30 at ss_cold (commit below). The needed current is 30.4 uA with a sigma of 1.30 uA at tt and 21.8 uA with 1.31 uA at ss_cold, 8.7 to 13.2 sigma inside the span that the CMFB can set (13.3 to 47.5 uA at tt, 8.4 to 33.2 uA at ss_cold). Every die keeps its common mode, within -15.0 to +10.9 mV of 0.47 VDDA at tt and -27.7 to +1.2 mV at ss_cold. Kept.
+4. The output branch now carries 30 uA a side from a sink replica fed with 16 uA through a 32/2 PMOS (4.1:1). The CMFB mirrors its amplifier 1:3 (24/4 from 8/4, against the mirror's own mismatch) into a half-size replica whose fixed part is sized so that the amplifier sits balanced at every corner, with a 6 uA tail, 80 um followers and 8 pF a side for 51° to 63° of phase margin. `make cmrange` wakes the readout over 30 fixed-seed mismatch dies at tt and 30 at ss_cold (commit 42c9909). The needed current is 30.4 uA with a sigma of 1.30 uA at tt and 21.8 uA with 1.31 uA at ss_cold, 8.7 to 13.2 sigma inside the span that the CMFB can set (13.3 to 47.5 uA at tt, 8.4 to 33.2 uA at ss_cold). Every die keeps its common mode, within -15.0 to +10.9 mV of 0.47 VDDA at tt and -27.7 to +1.2 mV at ss_cold. Kept.
