@@ -3,6 +3,7 @@
 import re
 
 from . import decode
+from .model import STROBE_TICK, WINDOW_TICK
 from .run import ROOT, RunError, need, ngspice, values
 
 CLOCK = 6.12e6
@@ -61,8 +62,6 @@ def expected_starts(windows=SHORT_WINDOWS):
 # clock edge. The latch regenerates with a time constant near 0.2 ns, and its nodes hold a few fC,
 # far below the charge tolerance, so without them the solver stepped over the decision and the
 # comparator decided -3.7 mV as high.
-STROBE_TICK = 16
-WINDOW_TICK = 18
 STROBE_STEPS_NS = (0, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10)
 
 
