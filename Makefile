@@ -6,7 +6,7 @@ CODE ?= 18
 TOLERANCE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 TOLERANCE_JOBS ?= 3
 
-.PHONY: all cosim layout typ tolerance corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 datasheet logic flow test pytest signoff pending clean
+.PHONY: all cosim ports layout typ tolerance corners testmode mismatch dr9 dr4 model master dr3 dr7 dr10 datasheet logic flow test pytest signoff pending clean
 
 all: cosim build/extracted/rotep_core_sim.spice
 
@@ -97,6 +97,11 @@ logic:
 
 flow:
 	benches/flow.sh
+
+# rewrites the port cells from the routed controller's netlist; the flow bench fails while they differ
+ports:
+	-benches/flow.sh
+	$(PYTHON) -m rotep.ports build/flow/results/sky130hd/rotep_ctrl/base/6_final.v --out benches/controller_ports.spice
 
 test: cosim build/extracted/rotep_core_sim.spice pytest signoff pending
 

@@ -39,6 +39,13 @@ results="$work/results/sky130hd/rotep_ctrl/base"
 logs="$work/logs/sky130hd/rotep_ctrl/base"
 [ -f "$results/6_final.odb" ] && [ -f "$results/6_final.spef" ] || stop "no final database or SPEF in $results"
 
+# the benches drive the analog top through the cells that the flow put on the outputs
+python3 -m rotep.ports "$results/6_final.v" --out "$work/controller_ports.spice" || stop "no port cells from $results/6_final.v"
+if ! cmp -s "$work/controller_ports.spice" "$root/benches/controller_ports.spice"; then
+  diff "$root/benches/controller_ports.spice" "$work/controller_ports.spice" >&2
+  stop "the routed controller's port cells differ from benches/controller_ports.spice: run make ports"
+fi
+
 # slack per corner from the routed design
 cat > "$work/report.tcl" <<TCL
 read_db $results/6_final.odb

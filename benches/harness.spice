@@ -1,5 +1,6 @@
 * whole-readout harness: supply, controller through d_cosim, bridges and the analog top
-* the including deck adds the ETF between heat_b, etfp and etfn, and sets en_at, test and code
+* the including deck adds the ETF between heat_a, etfp and etfn, includes controller_ports.spice,
+* and sets en_at, test and code
 .param en_at=0.5u test=0 code=18 long=0
 
 * reltol 1e-4 with chgtol 1e-13, and time points forced at every comparator decision (rotep.readout),
@@ -49,14 +50,16 @@ actrl [clk rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
 aoutputs [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done]
 + [pd_b heat_b chp_b ch2p_b intrst_b cmpclk_b tsel_b tsq_b d15_b d14_b d13_b d12_b d11_b d10_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b done_b] toanalog
 
-* controller outputs reach the IP through 100 ohm of output resistance
-rpd pd_b pd_a 100
-rchp chp_b chp_a 100
-rch2p ch2p_b ch2p_a 100
-rintrst intrst_b intrst_a 100
-rcmpclk cmpclk_b cmpclk_a 100
-rtsel tsel_b tsel_a 100
-rtsq tsq_b tsq_a 100
+* controller outputs leave through the routed controller's port cells (controller_ports.spice)
+vdigital dvdd 0 {vddd}
+xportpd pd_b pd_a dvdd 0 rotep_port_pd
+xportheat heat_b heat_a dvdd 0 rotep_port_heat
+xportchp chp_b chp_a dvdd 0 rotep_port_chp
+xportch2p ch2p_b ch2p_a dvdd 0 rotep_port_ch2p
+xportintrst intrst_b intrst_a dvdd 0 rotep_port_intrst
+xportcmpclk cmpclk_b cmpclk_a dvdd 0 rotep_port_cmpclk
+xporttsel tsel_b tsel_a dvdd 0 rotep_port_tsel
+xporttsq tsq_b tsq_a dvdd 0 rotep_port_tsq
 * input of the controller's pad (estimate)
 cdigital cmp_a 0 5f
 

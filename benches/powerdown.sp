@@ -1,8 +1,9 @@
 rotep power-down current with enable low
 .include ../spice/rotep_analog.spice
 .include etf.spice
+.include controller_ports.spice
 .include harness.spice
-xetf heat_b etfp etfn rotep_etf vheat={vddd}
+xetf heat_a etfp etfn rotep_etf vheat={vddd}
 .param en_at=1
 
 .save i(vsupply) v(pd_a)

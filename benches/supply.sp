@@ -1,8 +1,9 @@
 rotep supply current while converting
 .include ../spice/rotep_analog.spice
 .include etf.spice
+.include controller_ports.spice
 .include harness.spice
-xetf heat_b etfp etfn rotep_etf vheat={vddd}
+xetf heat_a etfp etfn rotep_etf vheat={vddd}
 
 * 16 drive periods of conversion, from two periods after the 3-period reset is released
 .param period={72/6.12e6} measure_from={0.5u+5*period} measure_to={0.5u+21*period}

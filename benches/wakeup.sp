@@ -1,8 +1,9 @@
 rotep wake-up from enable, whole readout
 .include ../spice/rotep_analog.spice
 .include etf.spice
+.include controller_ports.spice
 .include harness.spice
-xetf heat_b etfp etfn rotep_etf vheat={vddd}
+xetf heat_a etfp etfn rotep_etf vheat={vddd}
 .param en_at=200u
 
 * reference readout, enabled throughout on the same supply and controller phases

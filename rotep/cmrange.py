@@ -56,7 +56,8 @@ def deck(env):
 
     lines = [f"* rotep common-mode range at {env['corner']}",
              f".include {env['header']}", f".include {env['netlist']}",
-             f".include {readout.ROOT}/spice/rotep_analog.spice", "",
+             f".include {readout.ROOT}/spice/rotep_analog.spice",
+             f".include {readout.ROOT}/benches/controller_ports.spice", "",
              harness, f".param en_at={readout.ENABLE_AT} test=0 code=18 long=0", "",
              "* thermopile at rest",
              "rthermopile etfp etfn 15k", "",

@@ -104,7 +104,8 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS, re
     stop, start = stop_time(windows), ENABLE_AT + RESET_PERIODS * PERIOD
     lines = [f"* rotep conversion at {env['corner']}, {'test code ' + str(code) if test else 'ETF'}",
              f".include {env['header']}", f".include {env['netlist']}",
-             f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice", "",
+             f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice",
+             f".include {ROOT}/benches/controller_ports.spice", "",
              harness, *([REFERENCE_OPTIONS] if reference else []), f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
              *(thermopile_at_rest() if test else etf_with_noise(noise)), "",
              *strobe_grid(windows), "",
@@ -122,7 +123,7 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS, re
 def etf_with_noise(noise):
     return ["* ETF with its thermopile noise, then the readout's own noise referred to the input",
             *(noise or ["vreadoutnoise etf_out etfp 0"]),
-            "xetf heat_b etf_out etfn rotep_etf vheat={vddd}"]
+            "xetf heat_a etf_out etfn rotep_etf vheat={vddd}"]
 
 
 def thermopile_at_rest():
