@@ -46,22 +46,25 @@ cwiresq SQ VSSA 3f
 cwiresqb SQB VSSA 3f
 .ends rotep_drivers
 
-* complement after three inverters; the true output passes a transmission gate in place of the first
-* inverter, so both paths have three stages, and cross-coupled pairs after the first and second
-* stages pull the two edges together. The gate and tie sizes were swept for the least skew over
-* the four corners: the gate at 1.5 times the first inverter and the second tie at twice it.
-.subckt rotep_drivers_pair VDDA VSSA IN TRUE COMPLEMENT params: wn1=0.6 wp1=1.5 wn2=1.5 wp2=3.75 wn3=6
-+ wp3=15
-xcomp1 VDDA VSSA IN comp1 rotep_drivers_inv wn={wn1} wp={wp1}
-xcomp2 VDDA VSSA comp1 comp2 rotep_drivers_inv wn={wn2} wp={wp2}
-xcomp3 VDDA VSSA comp2 COMPLEMENT rotep_drivers_inv wn={wn3} wp={wp3}
-xtrue1 VDDA VSSA IN true1 rotep_drivers_pass wn={1.5*wn1} wp={1.5*wp1}
-xtrue2 VDDA VSSA true1 true2 rotep_drivers_inv wn={wn2} wp={wp2}
-xtrue3 VDDA VSSA true2 TRUE rotep_drivers_inv wn={wn3} wp={wp3}
-xtie1 VDDA VSSA true1 comp1 rotep_drivers_inv wn={wn1} wp={wp1}
-xtie1b VDDA VSSA comp1 true1 rotep_drivers_inv wn={wn1} wp={wp1}
-xtie2 VDDA VSSA true2 comp2 rotep_drivers_inv wn={2*wn1} wp={2*wp1}
-xtie2b VDDA VSSA comp2 true2 rotep_drivers_inv wn={2*wn1} wp={2*wp1}
+* The input inverter is the only load on the controller's port cell. Behind it, one path of three
+* inverters gives the true output and one of a transmission gate and two inverters the complement,
+* with cross-coupled ties after the first and second stages pulling the edges together. The ties
+* hold their nodes against the transmission gate, so the stage that drives the gate must be at
+* least twice the first tie: with the gate on IN, a clkdlybuf4s15_1 port cell could not switch it.
+* Sizes swept over the four corners for the least skew from a 1 ns source and from the port cell.
+.subckt rotep_drivers_pair VDDA VSSA IN TRUE COMPLEMENT params: wn0=3 wp0=7.5 wn1=0.75 wp1=1.875
++ wn2=1.5 wp2=3.75 wn3=6 wp3=15
+xin VDDA VSSA IN inb rotep_drivers_inv wn={wn0} wp={wp0}
+xodd1 VDDA VSSA inb odd1 rotep_drivers_inv wn={wn1} wp={wp1}
+xodd2 VDDA VSSA odd1 odd2 rotep_drivers_inv wn={wn2} wp={wp2}
+xodd3 VDDA VSSA odd2 TRUE rotep_drivers_inv wn={wn3} wp={wp3}
+xeven1 VDDA VSSA inb even1 rotep_drivers_pass wn={1.25*wn1} wp={1.25*wp1}
+xeven2 VDDA VSSA even1 even2 rotep_drivers_inv wn={wn2} wp={wp2}
+xeven3 VDDA VSSA even2 COMPLEMENT rotep_drivers_inv wn={wn3} wp={wp3}
+xtie1 VDDA VSSA even1 odd1 rotep_drivers_inv wn={wn1} wp={wp1}
+xtie1b VDDA VSSA odd1 even1 rotep_drivers_inv wn={wn1} wp={wp1}
+xtie2 VDDA VSSA even2 odd2 rotep_drivers_inv wn={1.5*wn1} wp={1.5*wp1}
+xtie2b VDDA VSSA odd2 even2 rotep_drivers_inv wn={1.5*wn1} wp={1.5*wp1}
 .ends rotep_drivers_pair
 
 * pmos at 0.25 um, because at 0.15 um it leaks 0.2 uA/um at ff and 125 C
