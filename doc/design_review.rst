@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, L1 to L4 by drawing and extracting the core, R4-1 to R4-3 by the behavioural model and its block runs, and R5-1 to R5-7 by the runs that followed the change of the output branch. DR16 to DR20 come from a reading of the plan after the first drawn core, and are covered by the runs named beside them. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, L1 to L4 by drawing and extracting the core, R4-1 to R4-3 by the behavioural model and its block runs, R5-1 to R5-7 by the runs that followed the change of the output branch, and R6-1 by driving the analog top through the routed controller's port cells. DR16 to DR20 come from a reading of the plan after the first drawn core, and are covered by the runs named beside them. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,11 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - low
      - It first prints what it simulates and about how long it takes.
      - `make typ TEMP=70` on a clean clone.
+   * - R6-1
+     - The routed controller's clkdlybuf4s15_1 port cells could not switch the chopper drivers: CHP reached 0.19 to 0.53 V.
+     - high
+     - An input inverter ahead of each driver pair.
+     - The ports bench as the chopper_drive row, at every corner.
    * - DR16
      - More cascode current alone cannot meet the lag budget, and widening the cascode loads its booster.
      - high

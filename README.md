@@ -21,7 +21,7 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Test mode runs without input noise.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Test mode runs without input noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Two commands do all the set-up and the work:
     make typ TEMP=70     # one conversion of the whole readout at tt and 70 °C, printing the decoded phase and its error
     make test            # pytest, then signoff run on every configuration, then the open items
 
-`make layout` draws the core and its picture, `make model` runs the model bench at tt, `make master` rebuilds the master curve, `make datasheet` redraws the datasheet's plots from the last signoff run, and `make dr3`, `make dr7` and `make dr10` run the model's design-review cases. `make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench and `make flow` the OpenROAD flow of the controller. `make tolerance` compares every conversion and test-mode run of the harness with reltol 1e-5 at the four corners, `make cmrange` reads the common mode and the CMFB's span over 30 mismatch dies at tt and ss_cold, and `make reduction` compares the model's lag on the reduced and full extractions. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
+`make layout` draws the core and its picture, `make model` runs the model bench at tt, `make master` rebuilds the master curve, `make datasheet` redraws the datasheet's plots from the last signoff run, and `make dr3`, `make dr7` and `make dr10` run the model's design-review cases. `make corners` runs the conversion at every corner, `make testmode CODE=18` runs test mode, `make logic` runs the controller's bench, `make flow` the OpenROAD flow of the controller, and `make ports` rewrites benches/controller_ports.spice from the routed netlist, which the flow bench compares with its own. `make tolerance` compares every conversion and test-mode run of the harness with reltol 1e-5 at the four corners, `make cmrange` reads the common mode and the CMFB's span over 30 mismatch dies at tt and ss_cold, and `make reduction` compares the model's lag on the reduced and full extractions. Three sweeps run outside CI and print each run's figure and the spread: `make mismatch` (10 fixed-seed mismatch samples at ss_hot and ff_hot), `make dr9` (two mismatch samples at ss_cold, with the integrator's peak on each side) and `make dr4` (20 noise seeds at ss_hot). benches/sweeps/crossed.toml holds the crossed corners that the short benches were run at once.
 
 ## Tools
 
@@ -142,8 +142,8 @@ The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yos
 | spice/ | one subcircuit a block, and rotep_analog, the top that only instantiates them |
 | layout/ | the core's layout script (gdstk) and the reduction of its extraction |
 | rtl/ | the controller, its d_cosim wrapper and its timing constraints |
-| benches/ | ngspice benches, the bench ETF, the whole-readout harness, the logic and flow scripts, and the sweep configurations in benches/sweeps |
-| rotep/ | the model and its block runs, the master curve and its generator, measurement code (decoders, noise split, ETF formulas, Fourier extraction, seeded noise, conversion runs, sweep statistics) and the datasheet's plots |
+| benches/ | ngspice benches, the bench ETF, the whole-readout harness, the routed controller's port cells, the logic and flow scripts, and the sweep configurations in benches/sweeps |
+| rotep/ | the model and its block runs, the master curve and its generator, measurement code (decoders, noise split, ETF formulas, Fourier extraction, seeded noise, conversion runs, sweep statistics), the reader of the routed controller's port cells and the datasheet's plots |
 | tests/ | pytest tests, the controller's SystemVerilog benches, test inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the datasheet, the model and controller manuals, the design review table and one note for each design failure met |

@@ -1,6 +1,6 @@
 # ROTEP controller
 
-The controller (rtl/rotep_ctrl.sv, module rotep_ctrl) runs the modulator from the 6.12 MHz clock. A tick counter divides each drive period into 72 ticks of 5°. The controller drives the heater, both choppers, the comparator strobe and the integrator reset, chooses the reference of every window from the comparator's decision, and decimates the bitstream with a sinc1 filter. Every conversion runs in two halves of opposite polarity, so an unchopped DC current at the integrator cancels in the total count. Every output except PD and HEAT comes straight from a register, so the analog drivers see no decoding glitches.
+The controller (rtl/rotep_ctrl.sv, module rotep_ctrl) runs the modulator from the 6.12 MHz clock. A tick counter divides each drive period into 72 ticks of 5°. The controller drives the heater, both choppers, the comparator strobe and the integrator reset, chooses the reference of every window from the comparator's decision, and decimates the bitstream with a sinc1 filter. Every conversion runs in two halves of opposite polarity, so an unchopped DC current at the integrator cancels in the total count. Every output except PD and HEAT comes straight from a register, so the analog drivers see no decoding glitches, and leaves the routed controller through the flow's port buffer, sky130_fd_sc_hd__clkdlybuf4s15_1.
 
 ## Ports
 

@@ -43,18 +43,20 @@ The core layout above is drawn by layout/rotep_core.py (`make layout`). The inpu
 
 The thermopile floats. The readout holds ETFN and INN at VCMI, so ETFP carries VCMI plus the ETF voltage and the noise of VCMI stays common-mode. TEST, LEN and CODE pass a two-flop synchroniser, so a change takes effect at the third rising edge of CLK. EN passes its own two-flop synchroniser, and EN low clears it and the sequencer without the clock. The controller runs on the digital supply, whose level equals VDDA at every corner in the benches. HEAT is a logic signal, and the heater and its driver are outside the IP.
 
-The controller and the analog top are connected by these internal signals.
+The controller and the analog top are connected by these internal signals. The stock flow puts a port buffer on every output of the routed controller, and each load is the first gate of rotep_drivers, given with its NMOS and PMOS widths.
 
-| signal | from | function |
-|---|---|---|
-| PD | controller | power-down, high is off |
-| CHP | controller | CH1 phase |
-| CH2P | controller | CH2 phase |
-| INTRST | controller | integrator reset, high shorts the integrator |
-| CMPCLK | controller | comparator strobe |
-| TSEL | controller | test-mode select |
-| TSQ | controller | test square wave |
-| CMP | comparator | decision, high when v(OUTP) > v(OUTN) |
+| signal | driven by | load in the analog top | function |
+|---|---|---|---|
+| PD | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (0.42 and 1 um) and NOR (0.42 and 2 um) | power-down, high is off |
+| CHP | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (3 and 7.5 um) | CH1 phase |
+| CH2P | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (3 and 7.5 um) | CH2 phase |
+| INTRST | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (0.42 and 1 um) | integrator reset, high shorts the integrator |
+| CMPCLK | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (0.42 and 1 um) | comparator strobe |
+| TSEL | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (0.42 and 1 um) | test-mode select |
+| TSQ | controller, port buffer sky130_fd_sc_hd__clkdlybuf4s15_1 | inverter (0.84 and 2 um) | test square wave |
+| CMP | comparator | controller input | decision, high when v(OUTP) > v(OUTN) |
+
+HEAT leaves through the same port buffer. The whole-readout benches drive the analog top through the cells that benches/controller_ports.spice takes from the routed netlist (`make ports`), and the flow bench fails when the routed netlist puts another cell on these outputs.
 
 ## Operating conditions
 
@@ -161,7 +163,7 @@ Every figure is marked with its source.
 
 The tables that signoff writes (spec/values.csv) label the extracted rows "schematic", because the blocks around the core have no layout. Noise figures are .noise estimates, since ngspice devices are silent in transient.
 
-A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Its phase error is the decoded phase less the bench ETF's phase at the simulation temperature. The readout error is the worst temperature error over 12 temperatures from -40 to 125 °C of the model's noise-free LEN = 1 conversion, decoded through the master curve, with the ETF at its nominal size. The resolution is the standard deviation of 20 one-second conversions at 125 °C and 1 mW with the thermopile's and the readout's noise.
+A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with every controller output reaching the analog top through its port buffer, and with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources. Its phase error is the decoded phase less the bench ETF's phase at the simulation temperature. The readout error is the worst temperature error over 12 temperatures from -40 to 125 °C of the model's noise-free LEN = 1 conversion, decoded through the master curve, with the ETF at its nominal size. The resolution is the standard deviation of 20 one-second conversions at 125 °C and 1 mW with the thermopile's and the readout's noise.
 
 <!-- results tables begin -->
 
