@@ -1,3 +1,8 @@
+# The project's Python packages live in a virtual environment of their own, first on PATH, so
+# that the command benches which signoff starts (python3 -m rotep...) find them too.
+VENV := $(CURDIR)/build/venv
+BASE_PYTHON ?= python3
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/rotep.toml
@@ -10,6 +15,11 @@ TOLERANCE_JOBS ?= 3
 
 all: cosim build/extracted/rotep_core_sim.spice
 
+$(VENV)/ready: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 cosim: build/rotep_cosim.so
 
 build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
@@ -21,7 +31,7 @@ build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
 
 # the model_agreement row has no figure until the model exists, so signoff's verdict is left to
 # make test here, and the target fails only when the conversion printed no phase
-build/layout/rotep_core.gds: layout/rotep_core.py
+build/layout/rotep_core.gds: layout/rotep_core.py $(VENV)/ready
 	$(PYTHON) layout/rotep_core.py $@
 
 # the readout simulates the core from Magic's extraction with its fingers merged
@@ -32,7 +42,7 @@ build/extracted/rotep_core_sim.spice: build/extracted/rotep_core.spice spice/rot
 	$(PYTHON) layout/reduce.py build/extracted/rotep_core.spice spice/rotep_core.spice $@
 
 # the picture is committed for the documents
-layout:
+layout: $(VENV)/ready
 	$(PYTHON) layout/rotep_core.py build/layout/rotep_core.gds doc/rotep_core_layout.png
 
 typ: cosim build/extracted/rotep_core_sim.spice
@@ -66,46 +76,46 @@ dr4: cosim build/extracted/rotep_core_sim.spice
 	$(PYTHON) -m rotep.sweep build/dr4 conv phase_error_deg && exit $$status
 
 # the model bench at tt: 10 mismatch samples for the readout error, and the nominal die at 125 degC
-model:
+model: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # One nominal run at tt makes block runs at -40, 27 and 125 degC. It fails while
 # rotep/master_curve.csv is missing or stale, after it has written its parameters, so the curve's
 # build goes on to the generator, which refuses a missing or garbled run.
-master:
+master: $(VENV)/ready
 	rm -rf build/master
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --at temp=27 -j 1 --out build/master
 	$(PYTHON) -m rotep.master build/master/spec/model/tt_temp_27.0/parameters.json
 
 # the rows of dr3.toml print the figures and gate nothing, and review.py compares the two runs
-dr3:
+dr3: $(VENV)/ready
 	$(SIGNOFF) sim benches/sweeps/dr3.toml model --out build/dr3
 	$(PYTHON) -m rotep.review dr3 build/dr3
 
-dr7:
+dr7: $(VENV)/ready
 	$(PYTHON) -m rotep.review dr7
 
-dr10:
+dr10: $(VENV)/ready
 	$(PYTHON) -m rotep.review dr10
 
 # plots for the datasheet, from the last signoff run of signoff/rotep.toml and the model
-datasheet:
+datasheet: $(VENV)/ready
 	$(PYTHON) -m rotep.datasheet build/signoff/rotep --out doc
 
-logic:
+logic: $(VENV)/ready
 	benches/logic.sh
 
-flow:
+flow: $(VENV)/ready
 	benches/flow.sh
 
 # rewrites the port cells from the routed controller's netlist; the flow bench fails while they differ
-ports:
+ports: $(VENV)/ready
 	-benches/flow.sh
 	$(PYTHON) -m rotep.ports build/flow/results/sky130hd/rotep_ctrl/base/6_final.v --out benches/controller_ports.spice
 
 test: cosim build/extracted/rotep_core_sim.spice pytest signoff pending
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim build/extracted/rotep_core_sim.spice
@@ -124,7 +134,7 @@ clean:
 
 # The model bench on the reduced core and on Magic's full netlist, at tt and ss_hot. Each run
 # gives its temperature, because the resolution row would otherwise move tt to 125 degC.
-reduction: build/extracted/rotep_core_sim.spice
+reduction: $(VENV)/ready build/extracted/rotep_core_sim.spice
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --at temp=27 --out build/reduction/reduced_tt
 	-$(SIGNOFF) sim benches/sweeps/full_extraction.toml model --corner tt --samples 0 --at temp=27 --out build/reduction/full_tt
 	-$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --samples 0 --at temp=125 --out build/reduction/reduced_ss_hot

@@ -133,7 +133,7 @@ Two commands do all the set-up and the work:
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, Magic, netgen, KLayout, SKY130 under PDK_ROOT, Python 3 with the packages in requirements.txt, GNU time, and the sign-off command `signoff`. Sign-off is decided by `signoff run`, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts, Magic, netgen, KLayout, SKY130 under PDK_ROOT, Python 3 with its venv module (make installs the packages of requirements.txt into build/venv and puts it first on PATH), GNU time, and the sign-off command `signoff`. Sign-off is decided by `signoff run`, whose last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the tree
 
