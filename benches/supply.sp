@@ -6,7 +6,7 @@ rotep supply current while converting
 xetf heat_a etfp etfn rotep_etf vheat={vddd}
 
 * 16 drive periods of conversion, from two periods after the 3-period reset is released
-.param period={72/6.12e6} measure_from={0.5u+5*period} measure_to={0.5u+21*period}
+.param period={72/6.12e6} measure_from={en_at+5*period} measure_to={en_at+21*period}
 .tran 10n 254u 0 327n
 .meas tran isupply avg i(vsupply) from={measure_from} to={measure_to}
 .meas tran idd_ua param='-isupply*1e6'

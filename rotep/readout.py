@@ -11,7 +11,9 @@ TICKS = 72
 PERIOD = TICKS / CLOCK
 SHORT_WINDOWS = 128
 GAP_PERIODS = 2
-ENABLE_AT = 0.5e-6
+# EN rises on a falling clock edge, three periods in: the clock made in the cosimulation wrapper
+# rises at (k + 1/2) / CLOCK, so every tick below lies on a rising edge (harness.spice)
+ENABLE_AT = 3 / CLOCK
 COSIM = ROOT / "build" / "rotep_cosim.so"
 CONTROLLER = ROOT / "rtl" / "rotep_ctrl.sv"
 
@@ -39,8 +41,18 @@ def periods(windows=SHORT_WINDOWS):
 DOUT = [f"d{bit}" for bit in range(15, -1, -1)]
 
 
+# DONE rises two and a half ticks after the last period (controller manual)
+DONE_TICKS = 2.5
+
+
+def done_time(windows=SHORT_WINDOWS):
+    """Nominal rise of DONE, on its tick."""
+    return ENABLE_AT + periods(windows) * PERIOD + DONE_TICKS / CLOCK
+
+
 def stop_time(windows=SHORT_WINDOWS):
-    return ENABLE_AT + (periods(windows) + 1.5) * PERIOD
+    """A quarter period after DONE, where DOUT is read."""
+    return done_time(windows) + 0.25 * PERIOD
 
 
 # first window start after EN, two synchroniser edges and one wake-up edge later (controller manual)
@@ -109,6 +121,9 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS, re
              harness, *([REFERENCE_OPTIONS] if reference else []), f".param en_at={ENABLE_AT} test={int(test)} code={code} long=0", "",
              *(thermopile_at_rest() if test else etf_with_noise(noise)), "",
              *strobe_grid(windows), "",
+             "* only the vectors that the measures read",
+             ".save v(done_b) v(intrst_b) v(chp_b) v(xdut.outp) v(xdut.outn) "
+             + " ".join(f"v({name}_b)" for name in DOUT),
              f".tran 10n {stop * 1e6:.3f}u 0 {2e9 / CLOCK:.0f}n",
              ".meas tran done_time when v(done_b)={vddd/2} rise=1",
              ".meas tran done_last when v(done_b)={vddd/2} rise=last",
@@ -137,9 +152,12 @@ def count(found, vddd, windows=SHORT_WINDOWS):
     need(found, ["done_time"], "conversion")
     if abs(need(found, ["done_last"], "conversion")[0] - found["done_time"]) > PERIOD:
         raise RunError("DONE rose twice in one conversion run")
-    expected = ENABLE_AT + periods(windows) * PERIOD
-    if abs(found["done_time"] - expected) > 5 / CLOCK:
-        raise RunError(f"DONE came at {found['done_time'] * 1e6:.2f} us, not near {expected * 1e6:.2f} us")
+    # DONE leaves d_cosim 1 ns after its tick and crosses mid-rail half its 1 ns rise later;
+    # a tick gained or lost anywhere in the run moves it by a whole tick
+    expected = done_time(windows)
+    if abs(found["done_time"] - expected) > 0.5 / CLOCK:
+        raise RunError(f"DONE came at {found['done_time'] * 1e6:.4f} us, not within half a tick of "
+                       f"{expected * 1e6:.4f} us")
     bits = need(found, DOUT, "DOUT")
     return decode.word([decode.level(volts, vddd) for volts in bits])
 

@@ -164,3 +164,21 @@ def test_strobe_grid_sits_on_tick_16_of_every_period():
     assert np.all(np.diff(times) > 0)
     assert len(times) == 1 + len(strobes) * len(readout.STROBE_STEPS_NS)
     assert times[1] == pytest.approx(strobes[0] - 0.5e-9, abs=1e-15)
+
+def test_done_one_tick_off_fails_either_way():
+    # a tick gained or lost anywhere in the run moves DONE by a whole tick
+    for shift in (-1, 1):
+        with pytest.raises(RunError, match="half a tick"):
+            readout.count(found_for(76, done=DONE + shift / readout.CLOCK), 1.8)
+
+
+def test_done_after_the_bridge_delay_passes():
+    # d_cosim posts DONE 1 ns after its tick, and the bridge crosses mid-rail 0.5 ns later
+    assert readout.count(found_for(76, done=DONE + 1.5e-9), 1.8) == 76
+
+
+def test_ticks_lie_on_rising_clock_edges():
+    # the wrapper's clock rises at (k + 1/2) periods of 6.12 MHz
+    for time in (readout.FIRST_WINDOW, readout.done_time(), readout.strobe_times()[0]):
+        ticks = time * readout.CLOCK
+        assert ticks - round(ticks - 0.5) == pytest.approx(0.5, abs=1e-6)
