@@ -226,7 +226,7 @@ These items stand in the sign-off pending list.
 
 | item | state |
 |---|---|
-| CPU time of a CI run | The `.ci/run` of commit 808de57 took 198.5 CPU-minutes on 8 cores while sharing the machine, and that of bdfccda, alone on it, 186.0, over the 180 limit. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does. |
-| replayed clock tick | A falling clock edge inside a rejected time step can be replayed to the controller, which then counts a tick twice, and the conversion bench allows DONE five ticks of slack. Every run at the harness's tolerance in the last tolerance comparison landed on its nominal ticks. |
+| CPU time of a CI run | The plan asks for at most half the CPU of b788bc7's CI run on the same machine. A conversion at tt took 841 CPU-seconds against 603 for b788bc7's, started together on one machine: the clock made inside the cosimulation wrapper won back about a tenth, and the routed controller's port cells, 64 more MOSFETs, cost about half. |
+| output edges on their ticks | The controller's clock is made inside the cosimulation wrapper, so no tick reaches the solver or can be replayed, and every whole-readout run checks DONE within half a tick; the check of each output edge on its tick within 0.01 ns is not built yet. |
 | test-mode noise | Test-mode runs carry no input noise, because with the ETF disconnected the bench has no place for an input-referred source ahead of the input pair. |
 | crossed corners | Outside CI and on the schematic before the core was drawn, the saturation margin with 0.25 V a side read -82 mV at fs, 1.62 V and 125 °C and 11 mV at ff, 1.62 V and 125 °C. The crossed corners have not been run on the present core. |

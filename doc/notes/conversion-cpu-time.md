@@ -12,3 +12,11 @@ The drivers then went from 166 to 74 transistors, but the boosters on tracking r
 
 ## After the output branch and the tolerance change
 Resolving the comparator's decisions needs the charge tolerance at 1e-13 with time points forced at every strobe (note on comparator decisions and the charge tolerance). Under the same load of about 18 processes on 8 cores, a conversion then took 390 to 425 readout CPU-seconds against 270 to 310 at chgtol 1e-12, and a test-mode run 440 to 500 against 225 to 275, so the test-mode runs, which count with wide margins, pay the most. The model bench now characterises every die at two or three temperatures (17 to 26 CPU-seconds a die), and its planted fault reruns the readout_error row at every corner once that row passes. Three ways to win the time back were looked at and not taken yet: a clock with a 1% duty cycle that would drop the toggle bridge's breakpoints (about 12% in a short run of the first drawn core), saving only the vectors that the measures read, and ending the run a quarter period after DONE instead of one and a half. Each changes the harness, so each needs the tolerance comparison again, and none was proven on the present circuit. The CPU time of the whole CI run stays open.
+
+## After the port cells
+The whole-readout runs now drive the analog top through the routed controller's port cells, eight sky130_fd_sc_hd__clkdlybuf4s15_1 of eight transistors each, which took the runs from 264 to 328 MOSFETs. On 30 us of the tt conversion deck the port cells cost 16% more Newton iterations and about 30% more time per iteration, because device evaluation is most of an iteration, and one conversion at tt took 1330 CPU-seconds against 928 for b788bc7's, started together on this 2.0 GHz Xeon with five other runs. The CI run of commit dc1d900 did not finish in its 120 minutes.
+
+The clock made inside the cosimulation wrapper (note on controller clock edges) and saving only the measured vectors then gave, in one batch of three conversions at tt and 27 °C started together on the same machine: 841 CPU-seconds for commit 22d56f3, 942 for dc1d900 and 603 for b788bc7, all counting 38 + 38. The rest of the gap is the port cells' devices. Three more levers were tried on slices and not taken:
+- `.options klu` multiplied the Newton iterations 10 to 30 times whenever the port cells' supply was a node of its own (from its own source, through 0.5 Ohm, through a 0 V source from the ideal supply, or with a 10 kOhm load), and failed the operating point once. With the port cells on VDDA through a 0 V source it cut the time by 28% at tt, 18% at ss_cold, 12% on a mismatch die and 6% at ff_hot, with up to 48% more iterations at ff_hot, so its gain depends on where the digital supply is tied and it is not used.
+- itl4 at 20 or 40 changed nothing: the rejected steps fail the truncation-error test, not Newton's limit.
+- Removing the noise sources or aligning their samples with the clock edges changed the iterations by 3% or less.
