@@ -25,7 +25,7 @@ cosim: build/rotep_cosim.so
 build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp rtl/rotep_cosim.v rtl/rotep_ctrl.sv build/cosim/
-	cd build/cosim && ngspice vlnggen -- --timing --timescale 1ns/1fs rotep_cosim.v rotep_ctrl.sv
+	cd build/cosim && ngspice vlnggen rotep_cosim.v rotep_ctrl.sv
 	test -f build/cosim/rotep_cosim.so
 	cp build/cosim/rotep_cosim.so $@
 

@@ -1,9 +1,7 @@
 * whole-readout harness: supply, controller through d_cosim, bridges and the analog top
 * the including deck adds the ETF between heat_a, etfp and etfn, includes controller_ports.spice,
 * and sets en_at, test and code
-* enable at three clock periods, a falling edge, so that every tick of the run lies at
-* en_at + (n + 1/2) periods, where rotep.readout puts it
-.param en_at={3/6.12e6} test=0 code=18 long=0
+.param en_at=0.5u test=0 code=18 long=0
 
 * reltol 1e-4 with chgtol 1e-13, and time points forced at every comparator decision (rotep.readout),
 * count as reltol 1e-5 does. With chgtol 1e-12 the solver stepped over the latch's regeneration, and a
@@ -15,10 +13,19 @@ vsupply supply 0 {vdd}
 rsupply supply vdda 0.5
 vground vssa 0 0
 
-* controller: its 6.12 MHz clock is made inside the cosimulation wrapper (rtl/rotep_cosim.v),
-* rising at (k + 1/2) periods, and d_cosim runs it only up to each accepted time point, so no clock
-* tick reaches the solver and none can be replayed after a rejected step. An XSPICE clock made every
-* tick an event and, through a bridge, a breakpoint after which the step restarted small.
+* controller
+.model clock d_osc(cntl_array=[0 1] freq_array=[6.12e6 6.12e6])
+vclockcontrol clockcontrol 0 0.5
+aclock clockcontrol clk clock
+
+* every rising clock edge must be an analog breakpoint: without this bridge the controller
+* counted extra clock edges whenever the solver rejected a time step. A toggle flop halves
+* the breakpoints, since the controller acts on rising edges only.
+.model toggle d_tff
+.model high d_pullup
+ahigh one high
+atoggle one clk null null clockhalf clockhalfb toggle
+aclockbridge [clockhalf] [clockhalf_b] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 .model todigital adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model controller d_cosim(simulation="$ROOT/build/rotep_cosim.so")
@@ -37,7 +44,7 @@ vcode0 code0_a 0 {vddd*(code-2*floor(code/2))}
 ainputs [rst_n_a en_a test_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a len_a cmp_a]
 + [rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp] todigital
 
-actrl [rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
+actrl [clk rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
 + [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done] controller
 
 aoutputs [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done]

@@ -14,7 +14,7 @@ stop() {
 # lint
 # Warnings are reported without stopping the bench, so that a planted fault
 # still gets its figures.
-verilator --lint-only -Wall -Wno-fatal --timing --timescale 1ns/1fs --top-module rotep_cosim rtl/rotep_cosim.v rtl/rotep_ctrl.sv \
+verilator --lint-only -Wall -Wno-fatal --top-module rotep_cosim rtl/rotep_cosim.v rtl/rotep_ctrl.sv \
   > "$work/lint.log" 2>&1 || stop "lint of the RTL failed, see $work/lint.log"
 grep '^%Warning' "$work/lint.log" >&2
 

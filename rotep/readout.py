@@ -11,9 +11,7 @@ TICKS = 72
 PERIOD = TICKS / CLOCK
 SHORT_WINDOWS = 128
 GAP_PERIODS = 2
-# EN rises on a falling clock edge, three periods in: the clock made in the cosimulation wrapper
-# rises at (k + 1/2) / CLOCK, so every tick below lies on a rising edge (harness.spice)
-ENABLE_AT = 3 / CLOCK
+ENABLE_AT = 0.5e-6
 COSIM = ROOT / "build" / "rotep_cosim.so"
 CONTROLLER = ROOT / "rtl" / "rotep_ctrl.sv"
 
@@ -152,8 +150,8 @@ def count(found, vddd, windows=SHORT_WINDOWS):
     need(found, ["done_time"], "conversion")
     if abs(need(found, ["done_last"], "conversion")[0] - found["done_time"]) > PERIOD:
         raise RunError("DONE rose twice in one conversion run")
-    # DONE leaves d_cosim 1 ns after its tick and crosses mid-rail half its 1 ns rise later;
-    # a tick gained or lost anywhere in the run moves it by a whole tick
+    # the XSPICE clock puts DONE a few ns off its nominal tick; a tick gained or lost anywhere in
+    # the run moves it by a whole tick
     expected = done_time(windows)
     if abs(found["done_time"] - expected) > 0.5 / CLOCK:
         raise RunError(f"DONE came at {found['done_time'] * 1e6:.4f} us, not within half a tick of "

@@ -172,13 +172,8 @@ def test_done_one_tick_off_fails_either_way():
             readout.count(found_for(76, done=DONE + shift / readout.CLOCK), 1.8)
 
 
-def test_done_after_the_bridge_delay_passes():
-    # d_cosim posts DONE 1 ns after its tick, and the bridge crosses mid-rail 0.5 ns later
-    assert readout.count(found_for(76, done=DONE + 1.5e-9), 1.8) == 76
+def test_done_a_few_ns_off_its_tick_passes():
+    # the XSPICE clock and the bridges put DONE a few ns off its nominal tick
+    for shift in (-9e-9, 4e-9):
+        assert readout.count(found_for(76, done=DONE + shift), 1.8) == 76
 
-
-def test_ticks_lie_on_rising_clock_edges():
-    # the wrapper's clock rises at (k + 1/2) periods of 6.12 MHz
-    for time in (readout.FIRST_WINDOW, readout.done_time(), readout.strobe_times()[0]):
-        ticks = time * readout.CLOCK
-        assert ticks - round(ticks - 0.5) == pytest.approx(0.5, abs=1e-6)
