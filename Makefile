@@ -47,7 +47,7 @@ layout: $(VENV)/ready
 
 typ: cosim build/extracted/rotep_core_sim.spice
 	@echo "simulating one conversion of the whole readout (2 x 64 windows, 1.57 ms) at tt and $(TEMP) degC with the"
-	@echo "extracted core, the controller and the bench ETF; it takes about 14 CPU-minutes on a 2.0 GHz Xeon, and its"
+	@echo "extracted core, the controller and the bench ETF; it takes about 16 to 22 CPU-minutes on a 2.0 GHz Xeon, and its"
 	@echo "time depends on the machine (about half that on the faster one seen)"
 	-$(SIGNOFF) sim $(CONFIG) conv --corner tt --at temp=$(TEMP) --samples 0 --out build/typ
 	$(PYTHON) -m rotep.sweep build/typ conv phase_deg phase_error_deg

@@ -242,6 +242,11 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - high
      - An input inverter ahead of each driver pair.
      - The ports bench as the chopper_drive row, at every corner.
+   * - R6-2
+     - The port cells took a whole-readout run from 264 to 328 MOSFETs, and the CI run of commit dc1d900 did not finish in 120 minutes.
+     - high
+     - Only the measured vectors are saved. The controller's clock made inside the cosimulation wrapper saved about a tenth but stopped a mismatch conversion at ff_hot on a negative time step, and KLU multiplied the iterations, so neither is used (notes on CPU time and on controller clock edges).
+     - A conversion at tt started together with b788bc7's and dc1d900's on one machine (942 against 603 CPU-seconds). conv-cpu stays in the pending list.
    * - DR16
      - More cascode current alone cannot meet the lag budget, and widening the cascode loads its booster.
      - high

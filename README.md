@@ -21,7 +21,7 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Test mode runs without input noise.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
@@ -77,22 +77,24 @@ The shift against tt at the same temperature stays within -0.0056 to +0.0077°, 
 
 ### Solver tolerance
 
-The whole-readout runs use reltol 1e-4 and chgtol 1e-13, with solver time points forced at every comparator decision. At chgtol 1e-12 the solver stepped over the comparator latch's regeneration, so a conversion at tt decided -3.7 mV as high and counted 37 + 37, and one at ff_hot 26 + 25, against 38 + 38 and 25 + 25 at reltol 1e-5 (note on comparator decisions and the charge tolerance). `make tolerance` runs every conversion and test-mode run of the table below at both tolerances and compares both halves' counts (commit e63c435, under heavy load, so the CPU seconds are high):
+The whole-readout runs use reltol 1e-4 and chgtol 1e-13, with solver time points forced at every comparator decision. At chgtol 1e-12 the solver stepped over the comparator latch's regeneration, so a conversion at tt decided -3.7 mV as high and counted 37 + 37, and one at ff_hot 26 + 25, against 38 + 38 and 25 + 25 at reltol 1e-5 (note on comparator decisions and the charge tolerance). `make tolerance` runs every conversion and test-mode run of the table below at both tolerances and compares both halves' counts. The table is from the run on the circuit and harness of commit dc1d900 (unchanged since 50e9a49, with the routed controller's port cells), under heavy load, so the CPU seconds are high. The later commits save only the measured vectors and end a run a quarter period after DONE, which leaves the counts alone, and check DONE within half a tick:
 
 | corner | run | counts at the harness's tolerance | counts at reltol 1e-5, default chgtol | equal | CPU-seconds, harness / reference |
 |---|---|---|---|---|---|
-| tt | conversion | 38 + 38 | 38 + 38 | yes | 437 / 1148 |
-| tt | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 500 / 1212 |
-| tt | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 495 / 1176 |
-| ss_cold | conversion | 47 + 48 | 47 + 48 | yes | 441 / 1138 |
-| ss_cold | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 457 / 1203 |
-| ss_cold | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 457 / 1199 |
-| ss_hot | conversion | 25 + 25 | 25 + 25 | yes | 417 / 1098 |
-| ss_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 440 / 1080 |
-| ss_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 439 / 1077 |
-| ff_hot | conversion | 25 + 25 | 25 + 25 | yes | 430 / 1165 |
-| ff_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 482 / 1067 |
-| ff_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 480 / 1064 |
+| tt | conversion | 38 + 38 | 38 + 38 | yes | 1542 / 4051 |
+| tt | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 1576 / 3206 |
+| tt | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 1518 / 3158 |
+| ss_cold | conversion | 47 + 48 | 47 + 48 | yes | 1513 / 4188 |
+| ss_cold | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 1534 / 3147 |
+| ss_cold | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 1500 / 3146 |
+| ss_hot | conversion | 25 + 25 | 25 + 25 | yes | 1472 / 3863 |
+| ss_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 1159 / 2977 |
+| ss_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 1114 / 3000 |
+| ff_hot | conversion | 25 + 25 | not finished | not shown | 1469 / over 7200 |
+| ff_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 1189 / 3008 |
+| ff_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 1161 / 2090 |
+
+The reference conversion at ff_hot was stopped at its 120-minute limit, under load, and its rerun ended with the session, unfinished. The reference conversion at ss_cold raised DONE one tick early (1565.44 us against 1565.61) and still counted as the harness did: a replayed clock tick (pending list). Under the half-tick DONE check that run now fails, as it should.
 
 ### Reduced extraction
 
@@ -111,7 +113,7 @@ Sweeps outside CI, each printed by its make target:
 | `make dr4`, 20 noise seeds at ss_hot | e0eaa1d | mean -0.20°, sigma 0.55°, from -0.97° to +0.74° |
 | `make cmrange`, 30 mismatch dies each at tt and ss_cold | 42c9909 | every die keeps its common mode, -27.7 to +10.9 mV from 0.47 VDDA; needed PMOS source current 8.7 to 13.2 sigma inside the CMFB's span |
 | `make reduction`, the model's block runs on the reduced and on Magic's full netlist | 42c9909 | lag beyond the input pole +0.0001° apart at tt and at ss_hot |
-| `make tolerance`, conv and test mode at CODE 12 and 24 at four corners and two tolerances | e63c435 | all 12 runs count the same at reltol 1e-4 with chgtol 1e-13 and at reltol 1e-5 with the default chgtol; at chgtol 1e-12 the conversions at tt and ff_hot had counted 37 + 37 and 26 + 25 |
+| `make tolerance`, conv and test mode at CODE 12 and 24 at four corners and two tolerances | dc1d900 | 11 of 12 runs count the same at reltol 1e-4 with chgtol 1e-13 and at reltol 1e-5 with the default chgtol; the reference conversion at ff_hot did not finish; at chgtol 1e-12 the conversions at tt and ff_hot had counted 37 + 37 and 26 + 25 (commit e63c435) |
 | `make dr3`, the model at ss_hot with two noise seeds | 3a20816 | readout_error_c -0.0661 °C with both seeds |
 | `make dr7`, the model in test mode at CODE 18 over 2 × 16384 windows | 3a20816 | 90.00000° |
 | `make dr10`, 50 seeds with the readout's noise at zero | 3a20816 | 0.0507 °C rms, 1% under the 0.0512 °C of analysis |

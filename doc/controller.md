@@ -87,10 +87,10 @@ rtl/rotep_cosim.v wraps the controller for d_cosim with one input and one output
 
 | vector | bits, most significant first |
 |---|---|
-| din[11:0] | RST_N, EN, TEST, CODE[6:0], LEN, CMP |
+| din[12:0] | CLK, RST_N, EN, TEST, CODE[6:0], LEN, CMP |
 | dout[24:0] | PD, HEAT, CHP, CH2P, INTRST, CMPCLK, TSEL, TSQ, DOUT[15:0], DONE |
 
-The wrapper makes the 6.12 MHz clock itself, low at time 0 and rising at (k + 1/2) periods, so that no tick becomes an XSPICE event: d_cosim runs the model's timed events only up to each accepted time point of the solver. `make cosim` builds build/rotep_cosim.so with ngspice's vlnggen script and Verilator's --timing, with a 1 ns / 1 fs timescale. benches/cosim_smoke.sp runs it in ngspice from the project's root (`ngspice -b benches/cosim_smoke.sp`) and prints the measured times of PD, INTRST, CHP, CMPCLK and DONE in ticks.
+`make cosim` builds build/rotep_cosim.so with ngspice's vlnggen script. benches/cosim_smoke.sp runs it in ngspice from the project's root (`ngspice -b benches/cosim_smoke.sp`) and prints the measured times of PD, INTRST, CHP, CMPCLK and DONE in ticks.
 
 ## Verification
 

@@ -226,7 +226,7 @@ These items stand in the sign-off pending list.
 
 | item | state |
 |---|---|
-| CPU time of a CI run | The plan asks for at most half the CPU of b788bc7's CI run on the same machine. A conversion at tt took 841 CPU-seconds against 603 for b788bc7's, started together on one machine: the clock made inside the cosimulation wrapper won back about a tenth, and the routed controller's port cells, 64 more MOSFETs, cost about half. |
-| output edges on their ticks | The controller's clock is made inside the cosimulation wrapper, so no tick reaches the solver or can be replayed, and every whole-readout run checks DONE within half a tick; the check of each output edge on its tick within 0.01 ns is not built yet. |
+| CPU time of a CI run | The plan asks for at most half the CPU of b788bc7's CI run on the same machine. A conversion at tt took 942 CPU-seconds against 603 for b788bc7's, started together on one machine: the routed controller's port cells, 64 more MOSFETs, cost about half again. |
+| replayed clock tick | A falling clock edge inside a rejected time step can be replayed to the controller, which then counts a tick twice. Every whole-readout run checks DONE within half a tick of its nominal time, so such a run fails; the check of each output edge on its tick is not built yet. |
 | test-mode noise | Test-mode runs carry no input noise, because with the ETF disconnected the bench has no place for an input-referred source ahead of the input pair. |
 | crossed corners | Outside CI and on the schematic before the core was drawn, the saturation margin with 0.25 V a side read -82 mV at fs, 1.62 V and 125 °C and 11 mV at ff, 1.62 V and 125 °C. The crossed corners have not been run on the present core. |

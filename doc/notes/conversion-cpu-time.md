@@ -16,7 +16,7 @@ Resolving the comparator's decisions needs the charge tolerance at 1e-13 with ti
 ## After the port cells
 The whole-readout runs now drive the analog top through the routed controller's port cells, eight sky130_fd_sc_hd__clkdlybuf4s15_1 of eight transistors each, which took the runs from 264 to 328 MOSFETs. On 30 us of the tt conversion deck the port cells cost 16% more Newton iterations and about 30% more time per iteration, because device evaluation is most of an iteration, and one conversion at tt took 1330 CPU-seconds against 928 for b788bc7's, started together on this 2.0 GHz Xeon with five other runs. The CI run of commit dc1d900 did not finish in its 120 minutes.
 
-The clock made inside the cosimulation wrapper (note on controller clock edges) and saving only the measured vectors then gave, in one batch of three conversions at tt and 27 °C started together on the same machine: 841 CPU-seconds for commit 22d56f3, 942 for dc1d900 and 603 for b788bc7, all counting 38 + 38. The rest of the gap is the port cells' devices. Three more levers were tried on slices and not taken:
+The clock made inside the cosimulation wrapper and saving only the measured vectors then gave, in one batch of three conversions at tt and 27 °C started together on the same machine: 841 CPU-seconds for commit 22d56f3, 942 for dc1d900 and 603 for b788bc7, all counting 38 + 38. The clock inside the wrapper was returned, because a mismatch conversion at ff_hot stopped on a negative time step with it (note on controller clock edges), so a conversion costs about 1.55 times b788bc7's again; the rest of the gap is the port cells' devices. Three more levers were tried on slices and not taken:
 - `.options klu` multiplied the Newton iterations 10 to 30 times whenever the port cells' supply was a node of its own (from its own source, through 0.5 Ohm, through a 0 V source from the ideal supply, or with a 10 kOhm load), and failed the operating point once. With the port cells on VDDA through a 0 V source it cut the time by 28% at tt, 18% at ss_cold, 12% on a mismatch die and 6% at ff_hot, with up to 48% more iterations at ff_hot, so its gain depends on where the digital supply is tied and it is not used.
 - itl4 at 20 or 40 changed nothing: the rejected steps fail the truncation-error test, not Newton's limit.
 - Removing the noise sources or aligning their samples with the clock edges changed the iterations by 3% or less.
