@@ -21,13 +21,14 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise. The port cells and the new drivers came after that run: the chopper-drive row, the conversions and test-mode runs (table of the solver tolerance), wake-up, the lowest input, supply and power-down current were run again with `signoff sim` on commit 50e9a49 and read as below; the other rows are the 808de57 run's.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
 | decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
 | decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
 | decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
+| C1, C1B, C2 and C2B through the routed controller's port cells, worst share of VDDA | ≥ 0.9 | 1.00 | 1.00 | 1.00 | 1.00 | schematic drivers |
 | model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
 | test-mode phase error, CODE 12 / 18 / 24, no readout noise (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | extracted core |
 | readout error, mean ± 3 sigma over the dies (°C) | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
@@ -38,7 +39,7 @@ The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four
 | wake-up from EN (us) | ≤ 100 | 5.0 | 6.0 | 5.9 | 4.2 | extracted core |
 | lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
 | analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
-| power-down current (uA) | ≤ 1 |  |  |  | 0.105 | extracted core |
+| power-down current (uA) | ≤ 1 |  |  |  | 0.107 | extracted core |
 | CMFB phase margin (deg) | ≥ 45 | 57.3 | 62.7 | 60.1 | 51.2 | extracted core |
 | worst booster phase margin (deg) | ≥ 45 | 57.1 | 62.0 | 64.5 | 52.4 | extracted core |
 | bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.9 / 0 | 5.2 / 0 | 4.8 / 0 | 3.0 / 0 | extracted core |
@@ -123,6 +124,8 @@ The mismatch, DR9 and DR4 runs were made on the schematic before the core was dr
 Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on the schematic at commit 8a2a727. Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). After the resizing that followed, only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open. They have not been run again on the drawn core. None of the crossed corners has been run on the present core, whose output branch carries 30 uA a side.
 
 That `.ci/run` took 41.9 minutes and 198.5 CPU-minutes on 8 cores while it shared the machine with the tolerance comparison for its first half hour. A second `.ci/run` on a clean clone of commit bdfccda (documents changed only), alone on the machine, also ended in SIGNOFF PASS for both configurations and took 30.9 minutes and 186.0 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes, so the item stays open in signoff/pending. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does, against 5 to 6 at the charge tolerance that let the comparator's decisions go wrong, and the model bench, which now characterises every die at two or three temperatures and reruns for its planted fault, takes about 30 (note on CPU time).
+
+The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The CI run of commit dc1d900 did not finish in its 120 minutes. The clock made inside the cosimulation wrapper cut the conversion to 841 CPU-seconds but stopped a mismatch conversion at ff_hot on a negative time step, and was returned. A `.ci/run` of commit 62b6df2 on a clean clone beside main, with an empty HOME, was still running when the session ended, so the present tree's CI CPU-minutes are not measured; its conversions at the four corners had counted 38 + 38, 47 + 48, 25 + 25 and 25 + 25, as before, in 1354 to 1394 CPU-seconds each with eight runs in parallel on 8 cores. conv-cpu stays in signoff/pending.
 
 ## Use
 
