@@ -550,7 +550,7 @@ def halves_found(first, second, supply=1.8, shift=0.0):
     for number, ones in enumerate((first, second)):
         for index in range(readout.SHORT_WINDOWS // 2):
             found[f"chp_{number}_{index}"] = supply if index < ones else 0.0
-    done = readout.ENABLE_AT + readout.periods() * readout.PERIOD + 2.5 / readout.CLOCK
+    done = readout.done_time()
     found.update(done_time=done, done_last=done)
     total = first + second
     for bit in range(16):

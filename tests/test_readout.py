@@ -5,7 +5,7 @@ from rotep import readout
 from rotep.conv import noise_seed, parse_code
 from rotep.run import RunError, values
 
-DONE = readout.ENABLE_AT + readout.periods() * readout.PERIOD + 2.5 / readout.CLOCK
+DONE = readout.done_time()
 
 
 def found_for(count, done=DONE, last=None, supply=1.8):
@@ -177,3 +177,8 @@ def test_done_a_few_ns_off_its_tick_passes():
     for shift in (-9e-9, 4e-9):
         assert readout.count(found_for(76, done=DONE + shift), 1.8) == 76
 
+
+
+def test_done_time_known_answer():
+    # EN at 0.5 us, 133 drive periods of 72 ticks and 2.5 ticks at 6.12 MHz (controller manual)
+    assert readout.done_time() == pytest.approx(1565.6144e-6, abs=1e-10)
