@@ -20,7 +20,10 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-cosim: build/rotep_cosim.so
+cosim: build/rotep_cosim.so build/controller_clock.txt
+
+build/controller_clock.txt: rotep/clock.py rotep/readout.py $(VENV)/ready
+	$(PYTHON) -m rotep.clock $@
 
 build/rotep_cosim.so: rtl/rotep_cosim.v rtl/rotep_ctrl.sv
 	rm -rf build/cosim && mkdir -p build/cosim

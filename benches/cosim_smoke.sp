@@ -1,9 +1,8 @@
 rotep controller in d_cosim, smoke test of the wrapper and its bit order
 
-* clock without an analog source
-.model clock d_osc(cntl_array=[0 1] freq_array=[6.12e6 6.12e6])
-vclockcontrol clockcontrol 0 0.5
-aclock clockcontrol clk clock
+* clock as a count of half ticks (rotep.clock), with no analog source
+.model clock d_source(input_file="build/controller_clock.txt")
+aclock [tick3 tick2 tick1 tick0] clock
 
 * inputs: enable at 0.5 us, normal mode, two halves of 64 windows
 * cmp toggles every 3 drive periods, away from the strobe
@@ -17,7 +16,7 @@ vlow low_a 0 0
 ainputs [rst_n_a en_a low_a low_a low_a low_a low_a low_a low_a low_a low_a cmp_a]
 + [rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp] todigital
 
-actrl [clk rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
+actrl [tick3 tick2 tick1 tick0 rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
 + [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done] controller
 
 aoutputs [pd heat chp ch2p intrst cmpclk tsel tsq d7 d6 d5 d4 d3 d2 d1 d0 done]

@@ -14,18 +14,12 @@ rsupply supply vdda 0.5
 vground vssa 0 0
 
 * controller
-.model clock d_osc(cntl_array=[0 1] freq_array=[6.12e6 6.12e6])
-vclockcontrol clockcontrol 0 0.5
-aclock clockcontrol clk clock
-
-* every rising clock edge must be an analog breakpoint: without this bridge the controller
-* counted extra clock edges whenever the solver rejected a time step. A toggle flop halves
-* the breakpoints, since the controller acts on rising edges only.
-.model toggle d_tff
-.model high d_pullup
-ahigh one high
-atoggle one clk null null clockhalf clockhalfb toggle
-aclockbridge [clockhalf] [clockhalf_b] toanalog
+* The clock is a Gray-coded count of half ticks read from a file (rotep.clock), so every edge lies
+* on its nominal time whatever steps the solver takes, and the cosimulation wrapper moves the
+* controller's clock only on a count one ahead of the last, so a rejected step that replays an
+* edge cannot add a tick.
+.model clock d_source(input_file="$ROOT/build/controller_clock.txt")
+aclock [tick3 tick2 tick1 tick0] clock
 .model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 .model todigital adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model controller d_cosim(simulation="$ROOT/build/rotep_cosim.so")
@@ -44,7 +38,7 @@ vcode0 code0_a 0 {vddd*(code-2*floor(code/2))}
 ainputs [rst_n_a en_a test_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a len_a cmp_a]
 + [rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp] todigital
 
-actrl [clk rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
+actrl [tick3 tick2 tick1 tick0 rst_n en test code6 code5 code4 code3 code2 code1 code0 len cmp]
 + [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done] controller
 
 aoutputs [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done]

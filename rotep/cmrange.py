@@ -43,8 +43,9 @@ def windows():
 
 
 def deck(env):
-    if not readout.COSIM.is_file():
-        raise RunError(f"{readout.COSIM} is missing: run 'make cosim' first")
+    for built in (readout.COSIM, readout.CLOCK_FILE):
+        if not built.is_file():
+            raise RunError(f"{built} is missing: run 'make cosim' first")
     harness = (readout.ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(readout.ROOT))
     spans = windows()
     free_end, low_end, stop = spans["free"][1], spans["low"][1], spans["high"][1]

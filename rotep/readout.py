@@ -13,6 +13,9 @@ SHORT_WINDOWS = 128
 GAP_PERIODS = 2
 ENABLE_AT = 0.5e-6
 COSIM = ROOT / "build" / "rotep_cosim.so"
+CLOCK_FILE = ROOT / "build" / "controller_clock.txt"
+# the clock file ends here, past the longest harness run (one conversion of 2 x 64 windows)
+CLOCK_COVERS = 2e-3
 CONTROLLER = ROOT / "rtl" / "rotep_ctrl.sv"
 
 # tolerances that every harness tolerance is proven against, set after the harness's own
@@ -106,12 +109,15 @@ def deck(env, folder, test=False, code=18, noise=None, windows=SHORT_WINDOWS, re
 
     With reference set, the reference tolerances follow the harness and replace its own.
     """
-    if not COSIM.is_file():
-        raise RunError(f"{COSIM} is missing: run 'make cosim' first")
+    for built in (COSIM, CLOCK_FILE):
+        if not built.is_file():
+            raise RunError(f"{built} is missing: run 'make cosim' first")
     if not 0 <= code <= 71:
         raise RunError(f"test code {code} lies outside 0 to 71")
     harness = (ROOT / "benches" / "harness.spice").read_text().replace("$ROOT", str(ROOT))
     stop, start = stop_time(windows), ENABLE_AT + RESET_PERIODS * PERIOD
+    if stop > CLOCK_COVERS:
+        raise RunError(f"the run ends at {stop * 1e3:.3f} ms, after the clock file's {CLOCK_COVERS * 1e3:g} ms")
     lines = [f"* rotep conversion at {env['corner']}, {'test code ' + str(code) if test else 'ETF'}",
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {ROOT}/spice/rotep_analog.spice", f".include {ROOT}/benches/etf.spice",
@@ -150,8 +156,8 @@ def count(found, vddd, windows=SHORT_WINDOWS):
     need(found, ["done_time"], "conversion")
     if abs(need(found, ["done_last"], "conversion")[0] - found["done_time"]) > PERIOD:
         raise RunError("DONE rose twice in one conversion run")
-    # the XSPICE clock puts DONE a few ns off its nominal tick; a tick gained or lost anywhere in
-    # the run moves it by a whole tick
+    # DONE leaves d_cosim and its bridge about 1.5 ns after its tick; a tick gained or lost anywhere
+    # in the run moves it by a whole tick
     expected = done_time(windows)
     if abs(found["done_time"] - expected) > 0.5 / CLOCK:
         raise RunError(f"DONE came at {found['done_time'] * 1e6:.4f} us, not within half a tick of "

@@ -173,7 +173,7 @@ def test_done_one_tick_off_fails_either_way():
 
 
 def test_done_a_few_ns_off_its_tick_passes():
-    # the XSPICE clock and the bridges put DONE a few ns off its nominal tick
+    # the cosimulation delay and the bridge put DONE about 1.5 ns after its tick
     for shift in (-9e-9, 4e-9):
         assert readout.count(found_for(76, done=DONE + shift), 1.8) == 76
 

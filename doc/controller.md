@@ -87,10 +87,12 @@ rtl/rotep_cosim.v wraps the controller for d_cosim with one input and one output
 
 | vector | bits, most significant first |
 |---|---|
-| din[12:0] | CLK, RST_N, EN, TEST, CODE[6:0], LEN, CMP |
+| din[15:0] | TICK[3:0], RST_N, EN, TEST, CODE[6:0], LEN, CMP |
 | dout[24:0] | PD, HEAT, CHP, CH2P, INTRST, CMPCLK, TSEL, TSQ, DOUT[15:0], DONE |
 
-`make cosim` builds build/rotep_cosim.so with ngspice's vlnggen script. benches/cosim_smoke.sp runs it in ngspice from the project's root (`ngspice -b benches/cosim_smoke.sp`) and prints the measured times of PD, INTRST, CHP, CMPCLK and DONE in ticks.
+TICK is the bench clock as a Gray-coded count of half ticks, read by XSPICE's d_source from build/controller_clock.txt, which `python -m rotep.clock` writes. Its rising edges lie half a tick after EN's nominal rise plus whole ticks, so every nominal time of the readout falls on an edge. The wrapper drives the controller's CLK from the lowest bit of the last count that it took, and it takes a count only when it is one ahead of that one, or while RST_N is low. d_cosim cannot take back what the controller has seen, and after a step that the solver rejects it passes the same inputs again, so without this rule a replayed clock edge would count as a tick. tests/logic/rotep_cosim_tb.v replays counts in Icarus and expects one rising CLK edge for each odd count.
+
+`make cosim` builds build/rotep_cosim.so with ngspice's vlnggen script and writes the clock file. benches/cosim_smoke.sp runs it in ngspice from the project's root (`ngspice -b benches/cosim_smoke.sp`) and prints the measured times of PD, INTRST, CHP, CMPCLK and DONE in ticks.
 
 ## Verification
 

@@ -13,3 +13,8 @@ The breakpoints cover the rising edges only. When a rejected step held a falling
 The routed controller's port cells made every whole-readout run dearer, and the toggle bridge makes every rising tick a breakpoint after which the step restarts near 0.08 ns and doubles back over about 13 time points. The clock was therefore made inside rtl/rotep_cosim.v, an initial block toggling every half period, built with `ngspice vlnggen -- --timing --timescale 1ns/1fs`, and EN moved to a falling edge three clock periods in (commit 22d56f3). On 60 us of the tt conversion deck that took 16249 Newton iterations and 4301 time points against 17631 and 5569, with CHP, CMPCLK and the first release at the same times, and a whole conversion at tt took 841 CPU-seconds against 942.
 
 In the `.ci/run` of commit 611057d, which was stopped there, the second mismatch sample at ff_hot stopped at 47.63 us, at a comparator strobe, with "Timestep too small; timestep = -5.95396e-07". With --timing, the shim runs the model's clock up to the time of every call, and d_cosim also calls it at trial times, when the comparator's output crosses inside a step that the solver then rejects. The model cannot go back, so the solver is left behind it: the tt conversion printed 374 "XSPICE time is behind vtime" back-ups against 44 with the toggle bridge, and this one ended in a step back to an output that the model had already posted. The harness went back to the XSPICE clock and its toggle bridge (commit 62b6df2). The half-tick DONE check stays: DONE rises within 10 ns of its nominal time in every run on record, and a tick gained or lost moves it by 163 ns. A clock inside the wrapper would need the comparator's decision to reach the model only at accepted time points.
+
+## A counted clock that a replay cannot move
+The clock now reaches d_cosim as a Gray-coded count of half ticks from an XSPICE d_source, which reads build/controller_clock.txt (written by rotep.clock), and the cosimulation wrapper moves the controller's CLK only when the count is one ahead of the last count it took. Each edge therefore lies on its nominal time, half a tick after EN's nominal rise plus whole ticks, and a step that the solver rejects and repeats passes counts that the wrapper has already taken, so they change nothing. The toggle bridge and its breakpoints are gone. tests/logic/rotep_cosim_tb.v replays counts in Icarus and expects one rising CLK edge for each odd count (22 without the rule, 20 with it).
+
+On a 150 us slice of the tt conversion deck, run together on one machine, the counted clock took 35393 Newton iterations and 9335 time points against 39371 and 12701 with the oscillator and its bridge, and released the first half at 36.2041 us, 9.8 ns later than before because the edges moved from the oscillator's phase to EN's. The "XSPICE time is behind vtime" messages now only mark steps that the wrapper ignores: a conversion at tt printed 375 of them and still raised DONE on its tick. A Gray code changes one bit per edge, so no input event can show a count that never occurred, and the wrapper's always block reads the input vector itself, because a continuous assignment between them lagged the edge by one event in Icarus.
