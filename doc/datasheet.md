@@ -176,7 +176,7 @@ The figures below come from the `signoff run signoff/rotep.toml` and `signoff ru
 | decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
 | model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
 | test-mode phase error, CODE 12 / 18 / 24, no readout noise (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | extracted core |
-| readout error, mean ± 3 sigma over the dies (°C) | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
+| readout error, mean ± 3 sigma over the dies, model without the leak that CH2's switching adds (°C); fails at -40 °C on transistor-level charges, +0.21 at tt and +0.25 at ss | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
 | lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0276 / 0.0009 | 0.0265 / 0.0013 | 0.0462 / 0.0013 | 0.0327 / 0.0008 | model |
 | resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
 | ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
@@ -191,7 +191,7 @@ The figures below come from the `signoff run signoff/rotep.toml` and `signoff ru
 | offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -1.67 to 2.24 | -1.82 to 2.17 | extracted core |
 | input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.189 | 0.178 | 0.206 | 0.217 | extracted core |
 | smallest saturation margin, ±0.25 V a side, common mode at 0.47 VDDA ± 50 mV (mV) | ≥ 50 | 80.3 | 75.4 | 57.6 | 58.8 | extracted core |
-| integrator leak time constant (ms) | ≥ 60 | 421 | 548 | 365 | 201 | extracted core |
+| integrator leak time constant, choppers and strobe still (ms) | ≥ 60 | 421 | 548 | 365 | 201 | extracted core |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 |  |  |  | logic |
 | controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 |  |  |  | logic |
 

@@ -12,7 +12,7 @@ Every parameter comes from block runs of the die that the run simulates (rotep/b
 |---|---|---|
 | transconductance | thermopile voltage to integrator current with CH1 straight | .ac at 85 kHz with the integrator held at zero |
 | lag_deg | lag of that current behind the thermopile voltage, less CH1's delay behind its controller edge | the same .ac, and the c1 and c1b crossings in the transient |
-| capacitance, leak_s | differential capacitance and leak time constant of the integrator | .ac at 1 Hz of the held integrator |
+| capacitance, leak_s | differential capacitance and leak time constant of the integrator | .ac at 1 Hz of the held integrator, with the choppers and the strobe still, so the loss that CH2's switching adds in a conversion is left out |
 | dc_45, dc_135 | mean current of a 45° and of a 135° window: unchopped DC current, charge injected at the CH1 and CH2 edges, and the reset's release in the first window | integrator step over each window of the transient |
 | chopped_ch1, chopped_ch2 | currents chopped by CH1 and by CH2, which shift the integrator at the strobe | fit to the integrator's steps over the ticks without an edge |
 | comparator_offset | threshold of the comparator | threshold voltages of its input pair at the operating point |
