@@ -245,7 +245,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - R6-2
      - The port cells took a whole-readout run from 264 to 328 MOSFETs, and the CI run of commit dc1d900 did not finish in 120 minutes.
      - high
-     - Only the measured vectors are saved. The controller's clock made inside the cosimulation wrapper saved about a tenth but stopped a mismatch conversion at ff_hot on a negative time step, and KLU multiplied the iterations, so neither is used (notes on CPU time and on controller clock edges).
+     - Only the measured vectors are saved, and the clock is a counted one that a rejected step cannot replay, without the toggle bridge's breakpoints. The clock made inside the cosimulation wrapper stopped a mismatch conversion on a negative time step, and KLU multiplied the iterations (notes on CPU time and on controller clock edges).
      - A conversion at tt started together with b788bc7's and dc1d900's on one machine (942 against 603 CPU-seconds). conv-cpu stays in the pending list.
    * - DR16
      - More cascode current alone cannot meet the lag budget, and widening the cascode loads its booster.

@@ -71,11 +71,14 @@ def expected_starts(windows=SHORT_WINDOWS):
             for offset in (0, half + GAP_PERIODS)]
 
 
-# Time points forced after every comparator strobe (tick 16), from half a nanosecond ahead of the
-# clock edge. The latch regenerates with a time constant near 0.2 ns, and its nodes hold a few fC,
-# far below the charge tolerance, so without them the solver stepped over the decision and the
-# comparator decided -3.7 mV as high.
+# Time points forced after every comparator strobe (tick 16). The latch regenerates with a time
+# constant near 0.2 ns, and its nodes hold a few fC, far below the charge tolerance, so without them
+# the solver stepped over the decision and the comparator decided -3.7 mV as high.
 STROBE_STEPS_NS = (0, 0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10)
+# The points start 1.3 ns after the tick, where CMPCLK is halfway up its bridge's ramp (d_cosim's
+# 1 ns delay, then 1 ns of ramp). A corner on the tick or on a bridge corner lands a few fs from
+# that breakpoint, and such a pair made the solver take 7000 steps at one strobe.
+STROBE_START_NS = 1.3
 
 
 def strobe_times(windows=SHORT_WINDOWS):
@@ -89,7 +92,7 @@ def strobe_grid(windows=SHORT_WINDOWS):
     corners = [(0.0, 0.0)]
     for strobe in strobe_times(windows):
         for index, step in enumerate(STROBE_STEPS_NS):
-            corners.append((strobe - 0.5e-9 + step * 1e-9, 1e-6 * (index % 2)))
+            corners.append((strobe + (STROBE_START_NS + step) * 1e-9, 1e-6 * (index % 2)))
     points = " ".join(f"{time:.12e} {level:g}" for time, level in corners)
     return ["* time points at every comparator decision (readout.STROBE_STEPS_NS)",
             f"vstrobes strobes 0 pwl({points})", "rstrobes strobes 0 1k"]

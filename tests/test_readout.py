@@ -163,7 +163,21 @@ def test_strobe_grid_sits_on_tick_16_of_every_period():
     times = numbers[0::2]
     assert np.all(np.diff(times) > 0)
     assert len(times) == 1 + len(strobes) * len(readout.STROBE_STEPS_NS)
-    assert times[1] == pytest.approx(strobes[0] - 0.5e-9, abs=1e-15)
+    assert times[1] == pytest.approx(strobes[0] + 1.3e-9, abs=1e-15)
+
+def test_strobe_grid_keeps_clear_of_other_breakpoints():
+    # a corner within femtoseconds of another breakpoint made the solver crawl: keep 10 ps from
+    # every clock edge and from CMPCLK's bridge corners, 1 and 2 ns after its tick
+    from rotep import clock
+    line = next(item for item in readout.strobe_grid() if item.startswith("vstrobes"))
+    corners = np.array([float(field) for field in line[line.index("(") + 1:line.rindex(")")].split()][2::2])
+    edges = np.array([time for time, _ in clock.edges()])
+    strobes = np.array(readout.strobe_times())
+    others = np.sort(np.concatenate([edges, strobes + 1e-9, strobes + 2e-9]))
+    nearest = np.minimum(np.abs(corners - others[np.clip(np.searchsorted(others, corners), 0, len(others) - 1)]),
+                         np.abs(corners - others[np.clip(np.searchsorted(others, corners) - 1, 0, len(others) - 1)]))
+    assert nearest.min() > 10e-12
+
 
 def test_done_one_tick_off_fails_either_way():
     # a tick gained or lost anywhere in the run moves DONE by a whole tick
