@@ -167,13 +167,15 @@ def test_strobe_grid_sits_on_tick_16_of_every_period():
 
 def test_strobe_grid_keeps_clear_of_other_breakpoints():
     # a corner within femtoseconds of another breakpoint made the solver crawl: keep 10 ps from
-    # every clock edge and from CMPCLK's bridge corners, 1 and 2 ns after its tick
+    # every clock edge, from CMPCLK's bridge corners 1 and 2 ns after its tick, and from the noise
+    # sources' samples, one a tick from time zero
     from rotep import clock
     line = next(item for item in readout.strobe_grid() if item.startswith("vstrobes"))
     corners = np.array([float(field) for field in line[line.index("(") + 1:line.rindex(")")].split()][2::2])
     edges = np.array([time for time, _ in clock.edges()])
     strobes = np.array(readout.strobe_times())
-    others = np.sort(np.concatenate([edges, strobes + 1e-9, strobes + 2e-9]))
+    samples = np.arange(int(readout.stop_time() * readout.CLOCK) + 2) / readout.CLOCK
+    others = np.sort(np.concatenate([edges, strobes + 1e-9, strobes + 2e-9, samples]))
     nearest = np.minimum(np.abs(corners - others[np.clip(np.searchsorted(others, corners), 0, len(others) - 1)]),
                          np.abs(corners - others[np.clip(np.searchsorted(others, corners) - 1, 0, len(others) - 1)]))
     assert nearest.min() > 10e-12

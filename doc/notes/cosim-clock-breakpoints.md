@@ -18,3 +18,7 @@ In the `.ci/run` of commit 611057d, which was stopped there, the second mismatch
 The clock now reaches d_cosim as a Gray-coded count of half ticks from an XSPICE d_source, which reads build/controller_clock.txt (written by rotep.clock), and the cosimulation wrapper moves the controller's CLK only when the count is one ahead of the last count it took. Each edge therefore lies on its nominal time, half a tick after EN's nominal rise plus whole ticks, and a step that the solver rejects and repeats passes counts that the wrapper has already taken, so they change nothing. The toggle bridge and its breakpoints are gone. tests/logic/rotep_cosim_tb.v replays counts in Icarus and expects one rising CLK edge for each odd count (22 without the rule, 20 with it).
 
 On a 150 us slice of the tt conversion deck, run together on one machine, the counted clock took 35393 Newton iterations and 9335 time points against 39371 and 12701 with the oscillator and its bridge, and released the first half at 36.2041 us, 9.8 ns later than before because the edges moved from the oscillator's phase to EN's. The "XSPICE time is behind vtime" messages now only mark steps that the wrapper ignores: a conversion at tt printed 375 of them and still raised DONE on its tick. A Gray code changes one bit per edge, so no input event can show a count that never occurred, and the wrapper's always block reads the input vector itself, because a continuous assignment between them lagged the edge by one event in Icarus.
+
+## Forced time points on another breakpoint
+With the counted clock, every edge lies on its nominal time, and so did two corners of the strobe grid (rotep.readout), which then started half a nanosecond before the tick: one on the tick itself and one 1 ns after it, where d_cosim posts CMPCLK and its bridge starts to ramp. Each pair of breakpoints lay a few femtoseconds apart. In the `.ci/run` of commit 11f11cf the second mismatch die at ff_hot ran past the bench's 60 minutes, and a run of its deck took 7331 time points within one picosecond at the strobe of 294.7 us, and more at every period (258 at 141 us). The grid now starts 1.3 ns after the tick, halfway up CMPCLK's ramp, where the comparator's clock arrives and the latch decides, and a test keeps every corner 10 ps away from the clock's edges and from the bridge's corners. The same die's first 300 us then took 15075 time points against 46304, about 190 at every strobe. With the oscillator clock the grid had started about 9 ns after the controller's clock edge, where the oscillator's phase put it.
+The oscillator's falling edges had also fallen on the noise sources' samples, one a tick from time zero; the counted clock's edges lie 9.8 ns from them. Whether such a pair set the earlier CI time-outs (commits dc1d900 and 65affe5) was not run.
