@@ -21,4 +21,4 @@ On a 150 us slice of the tt conversion deck, run together on one machine, the co
 
 ## Forced time points on another breakpoint
 With the counted clock, every edge lies on its nominal time, and so did two corners of the strobe grid (rotep.readout), which then started half a nanosecond before the tick: one on the tick itself and one 1 ns after it, where d_cosim posts CMPCLK and its bridge starts to ramp. Each pair of breakpoints lay a few femtoseconds apart. In the `.ci/run` of commit 11f11cf the second mismatch die at ff_hot ran past the bench's 60 minutes, and a run of its deck took 7331 time points within one picosecond at the strobe of 294.7 us, and more at every period (258 at 141 us). The grid now starts 1.3 ns after the tick, halfway up CMPCLK's ramp, where the comparator's clock arrives and the latch decides, and a test keeps every corner 10 ps away from the clock's edges and from the bridge's corners. The same die's first 300 us then took 15075 time points against 46304, about 190 at every strobe. With the oscillator clock the grid had started about 9 ns after the controller's clock edge, where the oscillator's phase put it.
-The oscillator's falling edges had also fallen on the noise sources' samples, one a tick from time zero; the counted clock's edges lie 9.8 ns from them. Whether such a pair set the earlier CI time-outs (commits dc1d900 and 65affe5) was not run.
+The oscillator's falling edges had also fallen on the noise sources' samples, one a tick from time zero, and the counted clock's edges lie 9.8 ns from them. Whether such a pair stalled the CI run of commit dc1d900, which did not finish, or failed the spec check of commit 65affe5, whose log was not read in full, was not run.
