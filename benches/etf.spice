@@ -26,13 +26,17 @@ ccosine cosineint 0 {period}
 rcosine cosineint 0 1e18
 
 * one-period moving averages through matched lines
+* The lines set no breakpoints of their own (rel and abs far above any slope change). A line one
+* period long repeats every breakpoint of the period before, and with the noise sources' samples on
+* the period's edges those pairs fell femtoseconds apart, more every period, until a conversion
+* took thousands of steps at each edge.
 esinesend sinesend 0 sineint 0 1
 rsinesend sinesend sineline 50
-tsine sineline 0 sinedelayed 0 z0=50 td={period}
+tsine sineline 0 sinedelayed 0 z0=50 td={period} rel=1e9 abs=1e9
 rsineterm sinedelayed 0 50
 ecosinesend cosinesend 0 cosineint 0 1
 rcosinesend cosinesend cosineline 50
-tcosine cosineline 0 cosinedelayed 0 z0=50 td={period}
+tcosine cosineline 0 cosinedelayed 0 z0=50 td={period} rel=1e9 abs=1e9
 rcosineterm cosinedelayed 0 50
 bsineavg sineavg 0 v = v(sineint) - 2 * v(sinedelayed)
 bcosineavg cosineavg 0 v = v(cosineint) - 2 * v(cosinedelayed)
