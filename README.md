@@ -21,11 +21,11 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise. The port cells and the new drivers came after that run: the chopper-drive row, the conversions and test-mode runs (table of the solver tolerance), wake-up, the lowest input, supply and power-down current were run again with `signoff sim` on commit 50e9a49 and read as below; the other rows are the 808de57 run's.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise. The port cells, the new drivers and the counted controller clock came after that run: the chopper-drive row, the conversions and test-mode runs, the model's agreement, wake-up, the lowest input, supply and power-down current are from the `.ci/run` of commit 8648113 on a clean clone with an empty HOME, and the other rows are the 808de57 run's.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.97 | -0.11 | extracted core |
 | decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
 | decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
 | C1, C1B, C2 and C2B through the routed controller's port cells, worst share of VDDA | ≥ 0.9 | 1.00 | 1.00 | 1.00 | 1.00 | schematic drivers |
@@ -36,7 +36,7 @@ The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four
 | resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
 | ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
 | input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core |
-| wake-up from EN (us) | ≤ 100 | 5.0 | 6.0 | 5.9 | 4.2 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 4.8 | 6.0 | 5.7 | 3.8 | extracted core |
 | lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
 | analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
 | power-down current (uA) | ≤ 1 |  |  |  | 0.107 | extracted core |
@@ -95,7 +95,9 @@ The whole-readout runs use reltol 1e-4 and chgtol 1e-13, with solver time points
 | ff_hot | test mode, CODE 12 | 53 + 53 | 53 + 53 | yes | 1189 / 3008 |
 | ff_hot | test mode, CODE 24 | 11 + 11 | 11 + 11 | yes | 1161 / 2090 |
 
-The reference conversion at ff_hot was stopped at its 120-minute limit, under load, and its rerun ended with the session, unfinished. The reference conversion at ss_cold raised DONE one tick early (1565.44 us against 1565.61) and still counted as the harness did: a replayed clock tick (pending list). Under the half-tick DONE check that run now fails, as it should.
+The reference conversion at ff_hot was stopped at its 120-minute limit, under load, and its rerun ended with the session, unfinished. The reference conversion at ss_cold raised DONE one tick early (1565.44 us against 1565.61) and still counted as the harness did: a replayed clock tick, which the counted clock now rules out.
+
+The counted clock, the strobe points' start 1.3 ns after the tick and the bench ETF's lines without breakpoints came after that table, so the comparison has not been made on the present harness. Its reference runs of test mode at CODE 12 were started beside the `.ci/run` of commit 8648113 at low priority and had not finished when the session ended, and the conversions' reference runs were stopped when the bench ETF changed. It stays in signoff/pending as harness-tolerance.
 
 ### Reduced extraction
 
@@ -125,7 +127,7 @@ Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.
 
 That `.ci/run` took 41.9 minutes and 198.5 CPU-minutes on 8 cores while it shared the machine with the tolerance comparison for its first half hour. A second `.ci/run` on a clean clone of commit bdfccda (documents changed only), alone on the machine, also ended in SIGNOFF PASS for both configurations and took 30.9 minutes and 186.0 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes, so the item stays open in signoff/pending. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does, against 5 to 6 at the charge tolerance that let the comparator's decisions go wrong, and the model bench, which now characterises every die at two or three temperatures and reruns for its planted fault, takes about 30 (note on CPU time).
 
-The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The CI run of commit dc1d900 did not finish in its 120 minutes. The clock made inside the cosimulation wrapper cut the conversion to 841 CPU-seconds but stopped a mismatch conversion at ff_hot on a negative time step, and was returned. A `.ci/run` of commit 62b6df2 on a clean clone beside main, with an empty HOME, was still running when the session ended, so the present tree's CI CPU-minutes are not measured; its conversions at the four corners had counted 38 + 38, 47 + 48, 25 + 25 and 25 + 25, as before, in 1354 to 1394 CPU-seconds each with eight runs in parallel on 8 cores. conv-cpu stays in signoff/pending.
+The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The counted clock then took the toggle bridge's breakpoints away, and the bench ETF's lines no longer set breakpoints: in the `.ci/run` of commit 8648113 on the same machine, with eight runs in parallel on 8 cores, the conversions at the four corners took 785 to 874 CPU-seconds and the test-mode runs 776 to 938, against 1354 to 1394 and 1119 to 1504 in the `.ci/run` of commit 62b6df2 under the same load, and 467 to 494 for b788bc7's conversions in its own. Before that, the second mismatch conversion at ff_hot ran past its 60 minutes on femtosecond-apart breakpoints, first of the strobe points and the clock, then of the bench ETF's lines and the noise sources (note on controller clock edges). In that run the spec check of signoff/rotep.toml passed all 24 items in 3156 s (52.6 wall minutes on 8 cores). conv-cpu stays in signoff/pending.
 
 ## Use
 

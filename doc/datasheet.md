@@ -167,11 +167,11 @@ A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 driv
 
 <!-- results tables begin -->
 
-The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit 808de57 on a clean clone, which ended in SIGNOFF PASS for both. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow. Test-mode figures carry no readout noise.
+The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit 808de57 on a clean clone, which ended in SIGNOFF PASS for both, except the conversions, test-mode runs, wake-up and the lowest input, which are from the `.ci/run` of commit 8648113 with the routed controller's port cells and the counted controller clock. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow. Test-mode figures carry no readout noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.97 | -0.11 | extracted core |
 | decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
 | decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
 | model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
@@ -181,7 +181,7 @@ The figures below come from the `signoff run signoff/rotep.toml` and `signoff ru
 | resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
 | ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
 | input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core |
-| wake-up from EN (us) | ≤ 100 | 5.0 | 6.0 | 5.9 | 4.2 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 4.8 | 6.0 | 5.7 | 3.8 | extracted core |
 | lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
 | analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
 | power-down current (uA) | ≤ 1 |  |  |  | 0.105 | extracted core |

@@ -20,3 +20,6 @@ The clock made inside the cosimulation wrapper and saving only the measured vect
 - `.options klu` multiplied the Newton iterations 10 to 30 times whenever the port cells' supply was a node of its own (from its own source, through 0.5 Ohm, through a 0 V source from the ideal supply, or with a 10 kOhm load), and failed the operating point once. With the port cells on VDDA through a 0 V source it cut the time by 28% at tt, 18% at ss_cold, 12% on a mismatch die and 6% at ff_hot, with up to 48% more iterations at ff_hot, so its gain depends on where the digital supply is tied and it is not used.
 - itl4 at 20 or 40 changed nothing: the rejected steps fail the truncation-error test, not Newton's limit.
 - Removing the noise sources or aligning their samples with the clock edges changed the iterations by 3% or less.
+
+## After the counted clock
+The counted clock (note on controller clock edges) removed the toggle bridge's breakpoints and the replayed ticks. In the `.ci/run` of commit 8f1b878 on this 2.0 GHz Xeon, with eight runs in parallel on 8 cores, the conversions at the four corners took 911 to 980 readout CPU-seconds and the twelve test-mode runs 842 to 1049, against 1354 to 1394 and 1119 to 1504 in the `.ci/run` of commit 62b6df2 on the same machine under the same load. With the bench ETF's lines setting no breakpoints (commit 8648113) they took 785 to 874 and 776 to 938. Two faults of the bench, not of the circuit, had made single runs crawl: forced strobe points a few femtoseconds from the clock's edges, and the bench ETF's one-period lines repeating breakpoints that fell femtoseconds from the noise sources' samples (note on controller clock edges, and benches/etf.spice). The second mismatch die at ff_hot ran past the bench's 60 minutes on either, which is likely what failed or stalled the CI runs of commits dc1d900 and 65affe5, although their logs were not read in full.
