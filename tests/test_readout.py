@@ -117,9 +117,9 @@ def options_in(text):
 
 
 def test_reference_tolerance_overrides_the_harness(tmp_path, monkeypatch):
-    cosim = tmp_path / "rotep_cosim.so"
-    cosim.write_text("")
-    monkeypatch.setattr(readout, "COSIM", cosim)
+    for name, file in (("COSIM", "rotep_cosim.so"), ("CLOCK_FILE", "controller_clock.txt")):
+        (tmp_path / file).write_text("")
+        monkeypatch.setattr(readout, name, tmp_path / file)
     env = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
     harness = options_in(readout.deck(env, tmp_path))
     reference = options_in(readout.deck(env, tmp_path, reference=True))
