@@ -127,7 +127,7 @@ Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.
 
 That `.ci/run` took 41.9 minutes and 198.5 CPU-minutes on 8 cores while it shared the machine with the tolerance comparison for its first half hour. A second `.ci/run` on a clean clone of commit bdfccda (documents changed only), alone on the machine, also ended in SIGNOFF PASS for both configurations and took 30.9 minutes and 186.0 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes, so the item stays open in signoff/pending. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does, against 5 to 6 at the charge tolerance that let the comparator's decisions go wrong, and the model bench, which now characterises every die at two or three temperatures and reruns for its planted fault, takes about 30 (note on CPU time).
 
-The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The counted clock then took the toggle bridge's breakpoints away, and the bench ETF's lines no longer set breakpoints: in the `.ci/run` of commit 8648113 on the same machine, with eight runs in parallel on 8 cores, the conversions at the four corners took 785 to 874 CPU-seconds and the test-mode runs 776 to 938, against 1354 to 1394 and 1119 to 1504 in the `.ci/run` of commit 62b6df2 under the same load, and 467 to 494 for b788bc7's conversions in its own. Before that, the second mismatch conversion at ff_hot ran past its 60 minutes on femtosecond-apart breakpoints, first of the strobe points and the clock, then of the bench ETF's lines and the noise sources (note on controller clock edges). In that run the spec check of signoff/rotep.toml passed all 24 items in 3156 s (52.6 wall minutes on 8 cores). conv-cpu stays in signoff/pending.
+The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The counted clock then took the toggle bridge's breakpoints away, and the bench ETF's lines no longer set breakpoints: in the `.ci/run` of commit 8648113 on the same machine, with eight runs in parallel on 8 cores, the conversions at the four corners took 785 to 874 CPU-seconds and the test-mode runs 776 to 938, against 1354 to 1394 and 1119 to 1504 in the `.ci/run` of commit 62b6df2 under the same load, and 467 to 494 for b788bc7's conversions in its own. Before that, the second mismatch conversion at ff_hot ran past its 60 minutes on femtosecond-apart breakpoints, first of the strobe points and the clock, then of the bench ETF's lines and the noise sources (note on controller clock edges). That run ended in SIGNOFF PASS for both configurations (the spec check of signoff/rotep.toml passed its 24 items in 3156 s) and took 62.0 wall minutes and 365.1 CPU-minutes on 8 cores, with four niced reference runs beside it, against 186.0 CPU-minutes for b788bc7's. conv-cpu stays in signoff/pending.
 
 ## Use
 
