@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rotep import readout
+from rotep import clock, readout
 from rotep.conv import noise_seed, parse_code
 from rotep.run import RunError, values
 
@@ -165,20 +165,19 @@ def test_strobe_grid_sits_on_tick_16_of_every_period():
     assert len(times) == 1 + len(strobes) * len(readout.STROBE_STEPS_NS)
     assert times[1] == pytest.approx(strobes[0] + 1.3e-9, abs=1e-15)
 
+
 def test_strobe_grid_keeps_clear_of_other_breakpoints():
     # a corner within femtoseconds of another breakpoint made the solver crawl: keep 10 ps from
     # every clock edge, from CMPCLK's bridge corners 1 and 2 ns after its tick, and from the noise
     # sources' samples, one a tick from time zero
-    from rotep import clock
     line = next(item for item in readout.strobe_grid() if item.startswith("vstrobes"))
     corners = np.array([float(field) for field in line[line.index("(") + 1:line.rindex(")")].split()][2::2])
-    edges = np.array([time for time, _ in clock.edges()])
     strobes = np.array(readout.strobe_times())
     samples = np.arange(int(readout.stop_time() * readout.CLOCK) + 2) / readout.CLOCK
-    others = np.sort(np.concatenate([edges, strobes + 1e-9, strobes + 2e-9, samples]))
-    nearest = np.minimum(np.abs(corners - others[np.clip(np.searchsorted(others, corners), 0, len(others) - 1)]),
-                         np.abs(corners - others[np.clip(np.searchsorted(others, corners) - 1, 0, len(others) - 1)]))
-    assert nearest.min() > 10e-12
+    others = np.sort(np.concatenate([[time for time, _ in clock.edges()], strobes + 1e-9, strobes + 2e-9, samples]))
+    after = np.searchsorted(others, corners)
+    assert np.all(np.abs(corners - others[after]) > 10e-12)
+    assert np.all(np.abs(corners - others[after - 1]) > 10e-12)
 
 
 def test_done_one_tick_off_fails_either_way():
