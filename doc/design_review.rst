@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, L1 to L4 by drawing and extracting the core, R4-1 to R4-3 by the behavioural model and its block runs, R5-1 to R5-7 by the runs that followed the change of the output branch, and R6-1 by driving the analog top through the routed controller's port cells. DR16 to DR20 come from a reading of the plan after the first drawn core, and are covered by the runs named beside them. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
+The plan was reviewed before any design work by reading and arithmetic, and a second reading of the plan added cases R2-1 to R2-4. The revised plan, with conversions in two halves and boosters on tracking references, was reviewed the same way (DR11 to DR15). Nothing was simulated in these reviews, and the covering runs came later. Cases R3-1 to R3-12 were found by running the first transistor-level readout, at the locked corners and at crossed ones, L1 to L4 by drawing and extracting the core, R4-1 to R4-3 by the behavioural model and its block runs, R5-1 to R5-7 by the runs that followed the change of the output branch, R6-1 by driving the analog top through the routed controller's port cells, and R7-1 by measuring the leak with the choppers switching. DR16 to DR20 come from a reading of the plan after the first drawn core, and are covered by the runs named beside them. Every fix below is part of the design. The last column names the bench or run that covers the case, or says plainly why it is not covered yet. Open items also stand in the sign-off pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
    * - DR2
      - A booster that senses the cascode source after CH1 turns its offset and flicker noise into unchopped DC current and low-frequency noise (25 nA for 5 mV).
      - high
-     - Each booster senses its own folding or PMOS source node ahead of the chopper and reaches the cascode gate through gate switches driven with that chopper.
+     - Each booster's first stage senses its own folding or PMOS source node ahead of the chopper and reaches the second stage of the cascode that the node feeds through switches driven with that chopper.
      - The noise bench lists each device's contribution at f_drive and f_drive/32768. The offset bench covers the DC part.
    * - DR3
      - One 32768-period conversion carries 0.0192° rms of the ETF's Johnson noise, 0.25 °C at 3 sigma, so a noisy conversion cannot show the readout error.
@@ -247,6 +247,11 @@ The plan was reviewed before any design work by reading and arithmetic, and a se
      - high
      - Only the measured vectors are saved, and the clock is a counted one that a rejected step cannot replay, without the toggle bridge's breakpoints. The clock made inside the cosimulation wrapper stopped a mismatch conversion on a negative time step, and KLU multiplied the iterations (notes on CPU time and on controller clock edges).
      - A conversion at tt started together with b788bc7's and dc1d900's on one machine (942 against 603 CPU-seconds). conv-cpu stays in the pending list.
+   * - R7-1
+     - With the choppers switching, the integrator leaked in 5 to 7 ms: booster Miller caps swung between cascode gates at every edge.
+     - high
+     - Switches between booster stages.
+     - The integrator_leak_operating row, every corner; the model's leak.
    * - DR16
      - More cascode current alone cannot meet the lag budget, and widening the cascode loads its booster.
      - high

@@ -274,7 +274,7 @@ def core_rows():
                   mos(p, 0.5, 60, ["ta", "OUTN", "ta", "OUTN", "ta"], ["ha"] * 4, "ta"),
                   mos(p, 0.5, 60, ["tb", "OUTP", "tb", "OUTP", "tb"], ["hb"] * 4, "tb")]
 
-    # PMOS sources, CH2 and its booster switches, CH1 and the NMOS booster switches, clamps
+    # PMOS sources, CH2, CH1, the booster switches of both choppers, clamps
     switches = [
         mos(p, 0.15, 20, ["wpa", "VDDA"], ["PDX"], "VDDA", lvt=False),
         mos(p, 1, 60, ["pa", "rpa", "pa"], ["VCMFB", "VCMFB"], "VDDA"),
@@ -282,18 +282,16 @@ def core_rows():
         mos(p, 0.15, 20, ["VDDA", "wpb"], ["PDX"], "VDDA", lvt=False),
         mos(p, 0.35, 8, ["ta", "pa", "tb", "pb", "ta"], ["C2B", "C2", "C2B", "C2"], "VDDA"),
         mos(n, 0.15, 4, ["fa", "sa", "fb", "sb", "fa"], ["C1", "C1B", "C1", "C1B"], "VSSA", lvt=False),
-        mos(p, 0.35, 2, ["ga", "ba", "gb", "bb", "ga"], ["C1B", "C1", "C1B", "C1"], "VDDA"),
-        mos(p, 0.35, 2, ["ha", "qa", "hb", "qb", "ha"], ["C2B", "C2", "C2B", "C2"], "VDDA"),
-        mos(n, 0.15, 2, ["ha", "qa", "hb", "qb", "ha"], ["C2", "C2B", "C2", "C2B"], "VSSA"),
+        mos(n, 0.15, 1, ["ega", "ena", "egb", "enb", "ega"], ["C1", "C1B", "C1", "C1B"], "VSSA", lvt=False),
+        mos(p, 0.35, 1, ["eha", "epa", "ehb", "epb", "eha"], ["C2B", "C2", "C2B", "C2"], "VDDA"),
         mos(n, 0.15, 0.42, ["fa", "VSSA", "fb"], ["PDX", "PDX"], "VSSA", lvt=False),
         mos(n, 0.15, 0.42, ["ga", "VSSA", "gb"], ["PDX", "PDX"], "VSSA", lvt=False),
-        mos(n, 0.15, 0.42, ["ena", "VSSA", "enb"], ["PDX", "PDX"], "VSSA", lvt=False),
-        mos(n, 0.15, 0.42, ["ba", "VSSA", "bb"], ["PDX", "PDX"], "VSSA", lvt=False),
+        mos(n, 0.15, 0.42, ["ega", "VSSA", "egb"], ["PDX", "PDX"], "VSSA", lvt=False),
         mos(n, 0.15, 0.42, ["vrn", "VSSA", "cs"], ["PDX", "PDX"], "VSSA", lvt=False),
         mos(n, 0.15, 0.42, ["vrp", "VSSA"], ["PDX"], "VSSA", lvt=False),
         mos(p, 0.5, 0.42, ["pa", "VDDA", "pb"], ["PDB", "PDB"], "VDDA", lvt=False),
-        mos(p, 0.5, 0.42, ["epa", "VDDA", "epb"], ["PDB", "PDB"], "VDDA", lvt=False),
-        mos(p, 0.5, 0.42, ["qa", "VDDA", "qb"], ["PDB", "PDB"], "VDDA", lvt=False),
+        mos(p, 0.5, 0.42, ["eha", "VDDA", "ehb"], ["PDB", "PDB"], "VDDA", lvt=False),
+        mos(p, 0.5, 0.42, ["ha", "VDDA", "hb"], ["PDB", "PDB"], "VDDA", lvt=False),
     ]
 
     # references, fold bleed and the four boosters
@@ -303,8 +301,8 @@ def core_rows():
             mos(p, 2, 18.0, [f"un{side}", f"tn{side}", f"un{side}"], ["VBP", "VBP"], "VDDA"),
             mos(p, 1, 18, [f"dn{side}", f"tn{side}", f"en{side}"], [fold, "vrn"], "VDDA"),
             mos(n, 6, 27, [f"dn{side}", "VSSA", f"en{side}"], [f"dn{side}", f"dn{side}"], "VSSA"),
-            mos(n, 2, 24, [f"b{side}", "VSSA"], [f"en{side}"], "VSSA"),
-            mos(p, 2, 16, [f"b{side}", f"wln{side}"], ["VBP"], "VDDA"),
+            mos(n, 2, 24, [f"g{side}", "VSSA"], [f"eg{side}"], "VSSA"),
+            mos(p, 2, 16, [f"g{side}", f"wln{side}"], ["VBP"], "VDDA"),
             mos(p, 0.15, 1, [f"wln{side}", "VDDA"], ["PDX"], "VDDA", lvt=False),
         ]
 
@@ -314,8 +312,8 @@ def core_rows():
             mos(n, 2, 2.5, [f"tp{side}", f"up{side}"], ["VBN"], "VSSA", lvt=False),
             mos(n, 1, 4, [f"dp{side}", f"tp{side}", f"ep{side}"], [source, "vrp"], "VSSA", lvt=False),
             mos(p, 2, 4, [f"dp{side}", "VDDA", f"ep{side}"], [f"dp{side}", f"dp{side}"], "VDDA"),
-            mos(p, 2, 12, [f"q{side}", "VDDA"], [f"ep{side}"], "VDDA"),
-            mos(n, 2, 5, [f"q{side}", f"wlp{side}"], ["VBN"], "VSSA", lvt=False),
+            mos(p, 2, 12, [f"h{side}", "VDDA"], [f"eh{side}"], "VDDA"),
+            mos(n, 2, 5, [f"h{side}", f"wlp{side}"], ["VBN"], "VSSA", lvt=False),
             mos(n, 0.15, 1, [f"wlp{side}", "VSSA"], ["PDB"], "VSSA", lvt=False),
         ]
 
@@ -340,14 +338,14 @@ def core_rows():
                            joints=[((0, "bottom"), (3, "bottom")), ((1, "bottom"), (2, "bottom"))])
     tail_res = resistors([(0.35, 19.655, "VBP" if k == 0 else "vbpt" if k == 7 else "x", "x") for k in range(8)],
                          joints=[((k, "bottom" if k % 2 == 0 else "top"), (k + 1, "bottom" if k % 2 == 0 else "top")) for k in range(7)])
-    zero_res = [resistors([(0.35, 11.58, "zna", "x"), (0.35, 11.58, "ena", "x")], joints=[((0, "bottom"), (1, "bottom"))]),
-                resistors([(0.35, 11.58, "znb", "x"), (0.35, 11.58, "enb", "x")], joints=[((0, "bottom"), (1, "bottom"))])]
+    zero_res = [resistors([(0.35, 11.58, "zna", "x"), (0.35, 11.58, "ega", "x")], joints=[((0, "bottom"), (1, "bottom"))]),
+                resistors([(0.35, 11.58, "znb", "x"), (0.35, 11.58, "egb", "x")], joints=[((0, "bottom"), (1, "bottom"))])]
     zero_res += [resistors([(0.35, 14.275, first if k == 0 else last if k == 3 else "x", "x") for k in range(4)],
                            joints=[((0, "bottom"), (1, "bottom")), ((1, "top"), (2, "top")), ((2, "bottom"), (3, "bottom"))])
-                 for first, last in (("zpa", "epa"), ("zpb", "epb"))]
+                 for first, last in (("zpa", "eha"), ("zpb", "ehb"))]
 
-    tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(21, "ba", "zna"), mim(21, "bb", "znb"),
-                               mim(17, "qa", "zpa"), mim(17, "qb", "zpb")]
+    tail_cap, *booster_caps = [mim(31.6, "vbpt", "VDDA"), mim(21, "ga", "zna"), mim(21, "gb", "znb"),
+                               mim(17, "ha", "zpa"), mim(17, "hb", "zpb")]
     return [
         sinks + [sink_res, source_res],
         lower_pair + [tail_res, *zero_res],

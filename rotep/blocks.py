@@ -24,6 +24,21 @@ RELEASE_TICK = model.WINDOW_TICK + RESET_PERIODS * model.TICKS
 WINDOWS = (45, 135)
 SAMPLED_TICKS = len(WINDOWS) * model.TICKS
 
+# The leak in operation: two more runs from the same release with CH1, CH2 and the strobe running
+# as in a conversion, each with a differential charge put on the integrator over the first tick.
+# Both levels have one sign, so that the comparator decides alike in both and its kickback, the
+# currents and the chopper charges cancel in their difference, which only the leak moves. The
+# difference is read at the ends of windows 0 and 2, two drive periods apart, over which every
+# chopper edge of a conversion happens twice.
+LEAK_WINDOWS = WINDOWS + (45,)
+LEAK_LEVELS = (0.05, 0.25)
+LEAK_FROM, LEAK_TO = 1, 3
+NOMINAL_CAPACITANCE = 40e-12
+# The difference moves by about 1e-4 of itself over the two periods, so the leak runs need a
+# tighter tolerance than the other runs keep (ngspice's default reltol of 1e-3)
+RELTOL = 1e-3
+LEAK_RELTOL = 1e-5
+
 # the CMFB holds the integrator's common mode at 0.47 VDDA; a die that keeps it within the
 # window is a working die, and one beyond COMMON_MODE_LOST has no meaningful parameter at all
 COMMON_MODE = 0.47
@@ -40,6 +55,30 @@ def stop_time():
     return window_start(len(WINDOWS)) + TICK
 
 
+def leak_stop_time():
+    return window_start(LEAK_TO) + TICK
+
+
+def strobe_intervals(stop):
+    """CMPCLK high over tick 16 of every period, as the controller strobes from the reset on."""
+    return [((period * model.TICKS + model.STROBE_TICK) * TICK, (period * model.TICKS + model.STROBE_TICK + 1) * TICK)
+            for period in range(int(stop / PERIOD) + 1)]
+
+
+def leak_s(low, high):
+    """Leak time constant from the two leak runs' integrator voltages at the ends of windows
+    LEAK_FROM and LEAK_TO; low and high are (start, end) pairs of the runs' differential voltages."""
+    start, end = high[0] - low[0], high[1] - low[1]
+    wanted = LEAK_LEVELS[1] - LEAK_LEVELS[0]
+    if not (0.5 * wanted < start < 2 * wanted) or not end > 0:
+        raise RunError(f"the leak runs differ by {start * 1e3:.3f} mV and then {end * 1e3:.3f} mV, "
+                       f"not by about {wanted * 1e3:.0f} mV")
+    if end >= start:
+        raise RunError(f"the integrator's difference grows from {start * 1e3:.4f} to {end * 1e3:.4f} mV "
+                       "with the choppers running, which the model cannot hold as a leak")
+    return (LEAK_TO - LEAK_FROM) * PERIOD / math.log(start / end)
+
+
 def pulses(intervals, high, stop):
     """PWL corners of pulses with EDGE transitions; each interval is (rise, fall) at the start of its edges."""
     points = [(0.0, 0.0)]
@@ -52,7 +91,7 @@ def pulses(intervals, high, stop):
 
 def chopper_intervals():
     intervals = []
-    for period, reference in enumerate((45,) * RESET_PERIODS + WINDOWS):
+    for period, reference in enumerate((45,) * RESET_PERIODS + LEAK_WINDOWS):
         start, stop = model.CH1_HIGH[reference]
         intervals.append(((period * model.TICKS + start) * TICK, (period * model.TICKS + stop) * TICK))
     return intervals
@@ -73,7 +112,7 @@ def suffix(temp_c):
 def deck(env, temperatures, noise_temperatures=()):
     """Block runs at every temperature in one ngspice process, which draws the die's mismatch once."""
     supply = float(env.get("vddd", env["vdd"]))
-    stop = stop_time()
+    stop = leak_stop_time()
     periods = range(int(stop / PERIOD) + 1)
     ch2 = [(period * PERIOD, period * PERIOD + 36 * TICK) for period in periods]
     release = window_start(0)
@@ -93,8 +132,10 @@ def deck(env, temperatures, noise_temperatures=()):
         "rchp chp_s chp 100",
         "rch2p ch2p_s ch2p 100",
         "rintrst intrst_s intrst 100",
-        "* no strobes: a strobe on a balanced integrator doubled the CPU time of the transient",
-        "vcmpclk cmpclk 0 0",
+        "* strobes only in the leak runs, whose integrator is far from balance: a strobe on a balanced",
+        "* integrator doubled the CPU time of the transient",
+        f"vstrobe strobe 0 pwl({pulses(strobe_intervals(stop), supply, stop)})",
+        "ecmpclk cmpclk 0 strobe 0 0",
         "vpd pd 0 0",
         "vtsel tsel 0 0",
         "vtsq tsq 0 0",
@@ -105,6 +146,11 @@ def deck(env, temperatures, noise_temperatures=()):
         "eetf etfs etfn etf 0 0",
         f"vetf etf 0 sin(0 0 {1 / PERIOD:.6g})",
         "rs sig etfp 15k",
+        "",
+        "* a differential current into OUTP and out of OUTN over the first tick after the release,",
+        "* which only the leak runs switch on",
+        f"vcharge charge 0 pwl({pulses([(release, release + TICK - EDGE)], 1, stop)})",
+        "gcharge outn outp charge 0 0",
         "",
         "xdrv vdda 0 pd chp ch2p intrst cmpclk tsel tsq pdx pdb c1 c1b c2 c2b rst rstb ck ts tsb sq sqb rotep_drivers",
         "xbias vdda 0 pdx pdb vcmi vbp vbn vbns rotep_bias",
@@ -197,6 +243,24 @@ def runs_at(temp_c, supply, with_noise):
         f"tran 10n {release + 2 * TICK:.7e} 0 {2 * TICK:.4e}",
         "let xsignal = v(outp) - v(outn)",
         f"meas tran x1_signal{tail} find xsignal at={release + TICK:.7e}",
+        "",
+        "* leak in operation: CH1, CH2 and the strobe running, thermopile at rest, two charges",
+        "alter eetf gain = 0",
+        "alter ecmpclk gain = 1",
+        f"option reltol={LEAK_RELTOL:g}",
+    ]
+    for name, level in zip(("low", "high"), LEAK_LEVELS):
+        lines += [
+            f"alter gcharge gain = {level * NOMINAL_CAPACITANCE / TICK:.6e}",
+            f"tran 10n {leak_stop_time():.7e} 0 {2 * TICK:.4e}",
+            "let xleak = v(outp) - v(outn)",
+            *(f"meas tran leak_{name}_{index}{tail} find xleak at={window_start(index):.7e}"
+              for index in (LEAK_FROM, LEAK_TO)),
+        ]
+    lines += [
+        "alter ecmpclk gain = 0",
+        "alter gcharge gain = 0",
+        f"option reltol={RELTOL:g}",
         "destroy all",
     ]
     return lines
@@ -328,7 +392,9 @@ def parameters(found, supply, temp_c, noise_points=None, core=None):
     capacitance = admittance.imag / (2 * math.pi)
     if capacitance <= 0:
         raise RunError(f"integrator admittance {admittance} S at 1 Hz is not capacitive")
-    leak_s = capacitance / admittance.real if admittance.real > 0 else math.inf
+    static_leak_s = capacitance / admittance.real if admittance.real > 0 else math.inf
+    runs = need(found, [f"leak_{name}_{index}" for name in ("low", "high") for index in (LEAK_FROM, LEAK_TO)], "leak runs")
+    operating_leak_s = leak_s(runs[:2], runs[2:])
 
     rise, fall = edges()
     ch1_delay = (c1_rise + c1b_fall - 2 * rise + c1_fall + c1b_rise - 2 * fall) / 4
@@ -368,12 +434,13 @@ def parameters(found, supply, temp_c, noise_points=None, core=None):
         "residue_45_fc": (dc_45 - dc) * PERIOD * 1e15,
         "residue_135_fc": (dc_135 - dc) * PERIOD * 1e15,
         "reset_at_rest_mv": start * 1e3,
+        "static_leak_ms": static_leak_s * 1e3,
     }
     return model.Parameters(
         transconductance=abs(transadmittance),
         lag_deg=lag,
         capacitance=capacitance,
-        leak_s=leak_s,
+        leak_s=operating_leak_s,
         dc_45=dc_45,
         dc_135=dc_135,
         chopped_ch1=chopped_ch1,

@@ -16,20 +16,26 @@ F_DRIVE = 85e3
 F_LOW = F_DRIVE / 32768
 
 # The bias and the CMFB reach the integrator only through the pair, the sinks and the PMOS
-# sources, all ahead of CH1 or CH2. Their noise is common mode on a nominal die, and under
+# sources, all ahead of CH1 or CH2. The boosters' first stages (xbu, xbt, xbi, xbr, xbd, xbm)
+# sit ahead of the choppers too; their second stages, Miller networks and load switches behind. Their noise is common mode on a nominal die, and under
 # mismatch it turns differential in those chopped devices, so it counts at f_drive.
 CHOPPED = (
     "xin", "xin.*", "xbias.*", "xcmfb.*",
     "xcore.xm1?", "xcore.xm2?", "xcore.xmt", "xcore.xswt", "xcore.xrtail*",
     "xcore.xms?", "xcore.xrs*", "xcore.xws?",
     "xcore.xmp?", "xcore.xrp*", "xcore.xwp?",
-    "xcore.xb*", "xcore.xi*", "xcore.xwl*", "xcore.xv*",
+    "xcore.xbu*", "xcore.xbt*", "xcore.xbi*", "xcore.xbr*", "xcore.xbd*", "xcore.xbm*", "xcore.xi*", "xcore.xv*",
 )
 SOURCE = ("rs",)
 
 # In the core, a device that touches a node behind CH1 or CH2 is not chopped. The extracted
-# core has numbered devices, so it is sorted by these nets rather than by name.
-BEHIND_CHOPPERS = {"sa", "sb", "ta", "tb", "ga", "gb", "ha", "hb", "outp", "outn"}
+# core has numbered devices, so it is sorted by these nets rather than by name. The boosters'
+# second stages stay with their cascodes behind the choppers: their gates (eg, eh), Miller
+# zeros (zn, zp) and load switches (wln, wlp) count with them. The middle segments of the zero
+# resistors touch only numbered nets and count as chopped; in series with the Miller caps, they
+# add no noise at the low frequency.
+BEHIND_CHOPPERS = {"sa", "sb", "ta", "tb", "ga", "gb", "ha", "hb", "outp", "outn",
+                   "ega", "egb", "eha", "ehb", "zna", "znb", "zpa", "zpb", "wlna", "wlnb", "wlpa", "wlpb"}
 
 
 class NoiseError(Exception):

@@ -109,30 +109,35 @@ xbina dna fa tna VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 
 xbrna ena vrn tna VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xbdna dna dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xbmna ena dna VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xbona ba ena VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xblna ba VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbona ga ega VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xblna ga VBP wlna VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwlna wlna PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcna ba zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xbcna ga zna sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbzna1 zna jzna1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
-xbzna2 jzna1 ena VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
+xbzna2 jzna1 ega VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 xbunb unb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbtnb tnb VBP unb VDDA sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xbinb dnb fb tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xbrnb enb vrn tnb VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xbdnb dnb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 xbmnb enb dnb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=27 l=6 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
-xbonb bb enb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xblnb bb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbonb gb egb VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xblnb gb VBP wlnb VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xwlnb wlnb PDX VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcnb bb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xbcnb gb znb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xbznb1 znb jznb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
-xbznb2 jznb1 enb VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
+xbznb2 jznb1 egb VSSA sky130_fd_pr__res_high_po w=0.35 l=11.58
 
-* NMOS booster gate switches, chopped with CH1
-xgna ba C1B ga VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgnc ba C1 gb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgnb bb C1B gb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgnd bb C1 ga VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CH1 between each booster's first stage and the second stages. The first stage stays with its
+* fold node, so its noise is chopped; each second stage and its Miller cap stay with their cascode,
+* so no cap swings between the two cascode gates at an edge. Their difference follows the
+* integrator's voltage, and the fold node's conductance would carry a charge in proportion to it
+* while a booster settled, a leak of the integrator. Only the first stage's small output node moves.
+* nfets, since the second stages' gates sit 0.4 to 0.6 V above VSSA
+xsna ena C1 ega VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnc ena C1B egb VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnb enb C1 egb VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnd enb C1B ega VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS boosters, NMOS pair against vrp (0.5 uA) and a common-source second stage (1 uA)
 * standard-Vt pair, so its source sits low enough under the lvt mirror at sf and -40 C
@@ -142,50 +147,43 @@ xbipa dpa pa tpa VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 xbrpa epa vrp tpa VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdpa dpa dpa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbmpa epa dpa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbopa qa epa VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblpa qa VBN wlpa VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbopa ha eha VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xblpa ha VBN wlpa VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwlpa wlpa PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcpa qa zpa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbcpa ha zpa sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzpa1 zpa jzpa1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbzpa2 jzpa1 jzpa2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbzpa3 jzpa2 jzpa3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbzpa4 jzpa3 epa VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpa4 jzpa3 eha VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbupb upb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbtpb tpb VBN upb VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xbipb dpb pb tpb VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrpb epb vrp tpb VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdpb dpb dpb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbmpb epb dpb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbopb qb epb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xblpb qb VBN wlpb VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbopb hb ehb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xblpb hb VBN wlpb VSSA sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwlpb wlpb PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcpb qb zpb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbcpb hb zpb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 xbzpb1 zpb jzpb1 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbzpb2 jzpb1 jzpb2 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 xbzpb3 jzpb2 jzpb3 VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
-xbzpb4 jzpb3 epb VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
+xbzpb4 jzpb3 ehb VSSA sky130_fd_pr__res_high_po w=0.35 l=14.275
 
-* PMOS booster gate switches, chopped with CH2
-* transmission gates, since the cascode gates sit 0.74 V (ss_cold) to 1.4 V (ff_hot)
-* above VSSA, where either device alone turns weak
-xgpa qa C2 ha VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpc qa C2B hb VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpb qb C2 hb VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgpd qb C2B ha VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgqa qa C2B ha VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgqc qa C2 hb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgqb qb C2B hb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgqd qb C2 ha VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CH2 between each booster's first stage and the second stages, for the same reason as CH1's
+* pfets, since the second stages' gates sit 0.4 to 0.6 V below VDDA
+xspa epa C2B eha VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspc epa C2 ehb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspb epb C2B ehb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xspd epb C2 eha VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps, every gate node of the core to its off rail
 xofa fa PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xofb fb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoga ga PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xogb gb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoena ena PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoenb enb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoba ba PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xobb bb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoega ega PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoegb egb PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xovn vrn PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The common source and its well go low too. Left to charge to VDDA, they fell by a volt
 * within 50 ns of enable and dragged INP, INN and VCMI 0.4 V below ground through the pair.
@@ -195,10 +193,10 @@ xovp vrp PDX VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 * pmos clamps at 0.5 um, since at 0.15 um each would leak about 90 nA into its node at ff_hot
 xopa pa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xopb pb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoepa epa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoepb epb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoqa qa PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoqb qb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoeha eha PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoehb ehb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoha ha PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xohb hb PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 
 .ends

@@ -165,8 +165,60 @@ def fake_found(**changes):
     step = (2e-9 - 100e-9 + -20e-9) * blocks.TICK / capacitance
     lag = math.degrees(math.atan2(2.6e-6, 3.3e-4)) - 360 * 0.4e-9 / model.PERIOD
     found["x1_signal"] = 1.5e-3 + step - sine_tick_charge(abs(complex(3.3e-4, 2.6e-6)), lag) / capacitance
+    found.update(leak_runs(FAKE_LEAK_S))
     found.update(changes)
     return found
+
+
+FAKE_LEAK_S = 0.8
+
+
+def leak_runs(leak_s, drift=(3e-4, -7e-4)):
+    """The leak runs' values for one leak time constant, each run moved alike by the currents."""
+    span = (blocks.LEAK_TO - blocks.LEAK_FROM) * model.PERIOD
+    found = {}
+    for name, level in zip(("low", "high"), blocks.LEAK_LEVELS):
+        found[f"leak_{name}_{blocks.LEAK_FROM}"] = level + drift[0]
+        found[f"leak_{name}_{blocks.LEAK_TO}"] = level * math.exp(-span / leak_s) + drift[1]
+    return found
+
+
+def test_leak_in_operation_from_the_two_runs():
+    runs = leak_runs(0.06)
+    low = (runs["leak_low_1"], runs["leak_low_3"])
+    high = (runs["leak_high_1"], runs["leak_high_3"])
+    assert blocks.leak_s(low, high) == pytest.approx(0.06, rel=1e-9)
+    assert blocks.leak_s(*(leak_pair(leak_runs(5e-3)))) == pytest.approx(5e-3, rel=1e-9)
+
+    # the runs swapped, a difference that grows, and one far from the charges put on fail
+    with pytest.raises(RunError, match="differ"):
+        blocks.leak_s(high, low)
+    with pytest.raises(RunError, match="grows"):
+        blocks.leak_s(low, (high[0], high[0] - low[0] + low[1] + 1e-6))
+    with pytest.raises(RunError, match="differ"):
+        blocks.leak_s(low, (low[0] + 0.01, high[1]))
+
+
+def leak_pair(runs):
+    return (runs["leak_low_1"], runs["leak_low_3"]), (runs["leak_high_1"], runs["leak_high_3"])
+
+
+def test_deck_runs_the_leak_with_both_choppers_and_the_strobe():
+    env = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    lines = blocks.deck(env, [27.0]).splitlines()
+    steps = [line for line in lines if line.startswith(("alter ecmpclk", "alter gcharge", "tran "))]
+    leak_tran = f"tran 10n {blocks.leak_stop_time():.7e} 0 {2 * model.TICK:.4e}"
+    charges = [f"alter gcharge gain = {level * blocks.NOMINAL_CAPACITANCE / model.TICK:.6e}" for level in blocks.LEAK_LEVELS]
+    # the strobe and the charge stay off in the first two transients and on in the two leak runs only
+    assert steps[2:] == ["alter ecmpclk gain = 1", charges[0], leak_tran, charges[1], leak_tran,
+                         "alter ecmpclk gain = 0", "alter gcharge gain = 0"]
+    assert all(line.startswith("tran ") for line in steps[:2])
+    assert "ecmpclk cmpclk 0 strobe 0 0" in lines and "gcharge outn outp charge 0 0" in lines
+    # a strobe over tick 16 of every period up to the end of window LEAK_TO
+    strobes = blocks.strobe_intervals(blocks.leak_stop_time())
+    assert strobes[1] == pytest.approx(((model.TICKS + 16) * model.TICK, (model.TICKS + 17) * model.TICK))
+    assert strobes[-1][0] < blocks.leak_stop_time() < strobes[-1][0] + model.PERIOD
+    assert blocks.leak_stop_time() > blocks.window_start(blocks.LEAK_TO)
 
 
 def sine_tick_charge(transconductance, lag_deg, temp_c=FAKE_TEMP):
@@ -195,7 +247,8 @@ def test_block_parameters_from_known_values():
     assert extras["ch1_delay_ns"] == pytest.approx(0.4, abs=1e-6)
     assert parameters.lag_deg == pytest.approx(front - 360 * 0.4e-9 / model.PERIOD)
     assert parameters.capacitance == pytest.approx(2.6e-10 / (2 * math.pi))
-    assert parameters.leak_s == pytest.approx(2.6e-10 / (2 * math.pi) / 5.5e-11)
+    assert parameters.leak_s == pytest.approx(FAKE_LEAK_S, rel=1e-9)
+    assert extras["static_leak_ms"] == pytest.approx(2.6e-10 / (2 * math.pi) / 5.5e-11 * 1e3)
     assert parameters.comparator_offset == pytest.approx(2e-3)
     assert parameters.chopped_ch1 == pytest.approx(100e-9, rel=1e-3)
     assert parameters.chopped_ch2 == pytest.approx(-20e-9, rel=1e-3)
@@ -220,11 +273,14 @@ def test_reset_states_take_the_sine_off_the_first_tick_and_mirror_it_about_the_s
 def test_block_run_of_ss_hot_from_its_printed_values():
     found = blocks.by_temperature(values((CASES / "model_blocks_ss_hot.log").read_text()), [125.0])[125.0]
     parameters, extras = blocks.parameters(found, 1.62, 125.0)
-    assert parameters.reset_voltage * 1e3 == pytest.approx(0.5381, abs=2e-4)
-    assert parameters.reset_voltage_inverted * 1e3 == pytest.approx(-0.5308, abs=2e-4)
-    assert extras["reset_at_rest_mv"] == pytest.approx(0.0036, abs=2e-4)
-    assert extras["lag_beyond_pole_deg"] == pytest.approx(0.2280, abs=1e-4)
-    assert extras["common_mode_v"] == pytest.approx(0.8107, abs=1e-4)
+    assert parameters.reset_voltage * 1e3 == pytest.approx(0.2266, abs=2e-4)
+    assert parameters.reset_voltage_inverted * 1e3 == pytest.approx(-0.2573, abs=2e-4)
+    assert extras["reset_at_rest_mv"] == pytest.approx(-0.0154, abs=2e-4)
+    assert extras["lag_beyond_pole_deg"] == pytest.approx(0.0447, abs=1e-4)
+    assert extras["common_mode_v"] == pytest.approx(0.7467, abs=1e-4)
+    # the leak in operation from the two leak runs, and the held integrator's beside it
+    assert parameters.leak_s * 1e3 == pytest.approx(325.04, abs=0.01)
+    assert extras["static_leak_ms"] == pytest.approx(364.63, abs=0.01)
 
 
 def test_block_parameters_see_a_later_ch1_as_less_lag():
@@ -235,7 +291,7 @@ def test_block_parameters_see_a_later_ch1_as_less_lag():
 
 
 def test_block_run_with_a_value_missing_or_wrong_fails():
-    for name in ("x17", "x1_signal", "common_v"):
+    for name in ("x17", "x1_signal", "common_v", "leak_high_3"):
         found = fake_found()
         del found[name]
         with pytest.raises(RunError, match=name):
@@ -272,12 +328,13 @@ def test_recorded_block_runs_of_one_die_at_three_temperatures():
     results = {temp_c: blocks.parameters(found, 1.8, temp_c) for temp_c, found in runs.items()}
 
     # one parse draws one die: the comparator pair's vth falls with temperature and its offset stays
-    assert runs[-40.0]["vth_p"] - runs[125.0]["vth_p"] == pytest.approx(0.104, abs=0.01)
-    assert [parameters.comparator_offset * 1e3 for parameters, _ in results.values()] == pytest.approx([-1.089] * 3, abs=1e-6)
-    assert [extras["lag_beyond_pole_deg"] for _, extras in results.values()] == pytest.approx([0.1218, 0.1466, 0.1944], abs=1e-4)
-    assert [parameters.reset_voltage * 1e3 for parameters, _ in results.values()] == pytest.approx([1.4695, 1.5195, 1.6156], abs=1e-4)
+    assert runs[-40.0]["vth_p"] - runs[125.0]["vth_p"] == pytest.approx(0.1046, abs=0.01)
+    assert [parameters.comparator_offset * 1e3 for parameters, _ in results.values()] == pytest.approx([3.95] * 3, abs=1e-6)
+    assert [extras["lag_beyond_pole_deg"] for _, extras in results.values()] == pytest.approx([0.0196, 0.0253, 0.0358], abs=1e-4)
+    assert [parameters.reset_voltage * 1e3 for parameters, _ in results.values()] == pytest.approx([2.1971, 2.4155, 2.8176], abs=1e-4)
     assert [parameters.reset_voltage_inverted * 1e3 for parameters, _ in results.values()] == \
-        pytest.approx([1.8355, 1.4809, 1.3118], abs=1e-4)
+        pytest.approx([2.5306, 2.4449, 2.5836], abs=1e-4)
+    assert [parameters.leak_s * 1e3 for parameters, _ in results.values()] == pytest.approx([601.97, 513.76, 284.28], abs=0.01)
 
 
 def test_values_split_by_temperature_and_a_missing_one_fails():

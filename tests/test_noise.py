@@ -59,7 +59,11 @@ def test_kit_resistor_elements_sum_into_one_device():
 def test_classification():
     assert noise.classify("xcore.xm2b") == "chopped"
     assert noise.classify("xcore.xmsb") == "chopped"
-    assert noise.classify("xcore.xwlpa") == "chopped"
+    # a booster's first stage is ahead of its chopper, and its second stage behind it
+    assert noise.classify("xcore.xbina") == "chopped"
+    assert noise.classify("xcore.xbmpb") == "chopped"
+    assert noise.classify("xcore.xbona") == "unchopped"
+    assert noise.classify("xcore.xwlpa") == "unchopped"
     assert noise.classify("xcore.xmqb") == "unchopped"
     assert noise.classify("xcore.xk1c") == "unchopped"
     assert noise.classify("xcmfb.xfp") == "chopped"
@@ -111,6 +115,8 @@ def test_extracted_core_is_sorted_by_its_nets():
     assert noise.classify("xcore.x1", core) == "chopped"
     assert noise.classify("xcore.x2", core) == "chopped"
     assert noise.classify("xcore.x4", core) == "unchopped"
+    assert noise.classify("xcore.x5", core) == "unchopped"
+    assert noise.classify("xcore.x6", core) == "chopped"
     assert noise.classify("xbias.xmn1", core) == "chopped"
 
 

@@ -12,14 +12,15 @@ Every parameter comes from block runs of the die that the run simulates (rotep/b
 |---|---|---|
 | transconductance | thermopile voltage to integrator current with CH1 straight | .ac at 85 kHz with the integrator held at zero |
 | lag_deg | lag of that current behind the thermopile voltage, less CH1's delay behind its controller edge | the same .ac, and the c1 and c1b crossings in the transient |
-| capacitance, leak_s | differential capacitance and leak time constant of the integrator | .ac at 1 Hz of the held integrator, with the choppers and the strobe still, so the loss that CH2's switching adds in a conversion is left out |
+| capacitance | differential capacitance of the integrator | .ac at 1 Hz of the held integrator, with the choppers and the strobe still |
+| leak_s | leak time constant of the integrator in a conversion | two transients with CH1, CH2 and the strobe running and unequal charges on the integrator (leak runs, below) |
 | dc_45, dc_135 | mean current of a 45° and of a 135° window: unchopped DC current, charge injected at the CH1 and CH2 edges, and the reset's release in the first window | integrator step over each window of the transient |
 | chopped_ch1, chopped_ch2 | currents chopped by CH1 and by CH2, which shift the integrator at the strobe | fit to the integrator's steps over the ticks without an edge |
 | comparator_offset | threshold of the comparator | threshold voltages of its input pair at the operating point |
 | reset_voltage, reset_voltage_inverted | x right after the release, in the first half and in the second half with the heater inverted | the reset run with the ETF's sine, taken back over the first tick, and its mirror image about the state at rest |
 | noise_density | input noise of the readout, chopped devices at f_drive and unchopped ones at f_drive/32768 | .noise of the held integrator, split by rotep/noise.py, in nominal runs at 125 °C only and zero elsewhere |
 
-The deck contains one instance of every block, wired as in rotep_analog, with the thermopile's 15 kOhm on ETFP. The small-signal runs hold the integrator at zero through 1 mOhm and read the current into the hold, and a series source keeps the reset switch open for them. The transient then opens the hold, holds the integrator in reset for one period with CH1 on the 45° reference as the controller does, releases it at a window start and runs one window on each reference with the thermopile at rest, sampling x at every tick edge. The comparator is not strobed there, because strobes on a balanced integrator doubled the transient's CPU time. Its kickback is therefore left out, and it cancels over the two halves like the comparator's offset. Each operating point comes from a 10 us transient (optran), three times faster than gmin stepping here, and within 0.15% of it on the leak.
+The deck contains one instance of every block, wired as in rotep_analog, with the thermopile's 15 kOhm on ETFP. The small-signal runs hold the integrator at zero through 1 mOhm and read the current into the hold, and a series source keeps the reset switch open for them. The transient then opens the hold, holds the integrator in reset for one period with CH1 on the 45° reference as the controller does, releases it at a window start and runs one window on each reference with the thermopile at rest, sampling x at every tick edge. The comparator is not strobed there, because strobes on a balanced integrator doubled the transient's CPU time. Its kickback is therefore left out, and it cancels over the two halves like the comparator's offset. The leak runs follow: two more transients from the same release, with CH1 on the 45°, 135° and 45° references, CH2 and the strobe running, and a differential current over the first tick that puts 0.05 V and 0.25 V on the integrator. Both charges have one sign, so the comparator decides alike in both runs, and its kickback, the currents and the chopper charges cancel in their difference, which only the leak moves. The leak time constant is two periods over the log of the difference's ratio between the ends of the first and the third window. The difference moves by about 1e-4 of itself there, so these two runs use reltol 1e-5: at ngspice's default of 1e-3 a mismatch die at ss_hot read -70 ms (a growing difference) where 1e-5 and 1e-6 read 252 and 249 ms. A difference that grows fails the die, because the model holds only a leak, and the static leak of the .ac run is printed beside it as static_leak_ms. Each operating point comes from a 10 us transient (optran), three times faster than gmin stepping here, and within 0.15% of it on the leak.
 
 The reset state depends on the thermopile's signal, because the signal current flows through the reset switch until the release. A second, short transient therefore applies the ETF's sine, with its amplitude and phase at the run's temperature and the heater in normal polarity, through the same period of reset and the release. The DC currents and the CH1 residue come from the transient with the thermopile at rest, and the same currents take the reset run's sample at the end of the first tick back to the release, together with the sine's charge over that tick as the model adds it. The second half's state is the mirror image of the first half's about the state at rest. Reset runs in both polarities on 18 dice and temperatures at tt and ss_hot agreed with that within 0.7 uV, so the inverted polarity is not run. At ss_hot the nominal die starts its halves at +0.538 and -0.531 mV, where the transistor conversion read +0.47 and -0.58 mV and the model without the signal 0.004 mV. A reset of 18 ticks left the state with the sine 3% away from that of one period, and two periods gave the same as one. Test mode drives the pair from the divider rather than the thermopile, so it starts both halves from the mean of the two states.
 
@@ -44,7 +45,7 @@ The .ac lag was checked against transients of chopped windows with a sine input 
 | count_first_half, count_second_half | conv | each half's 45° windows in the transistor run, from CHP sampled 17.5 ticks into every window |
 | model_count_first_half, model_count_second_half | conv | the same from the model |
 
-At any other temperature a die's parameters are the nominal readout's there, moved by the die's deviation from the nominal readout, which is interpolated between the temperatures of its block runs (a straight line through two, a parabola through three). The deviation is a ratio for transconductance, capacitance, leak rate and noise, and a difference for the rest. The deviation is interpolated rather than the die's own values, because the nominal readout holds most of the curvature in temperature. On three tt samples, the deviation carried from -40 and 125 °C predicted the lag at 27 °C within 0.001° and the leak within 0.5%, where a straight line through the die's own values missed by 0.007° and 11%. Mismatch runs skip the noise analysis and the resolution, which only the nominal runs of the resolution row read, and the resolution takes the die's own parameters at 125 °C.
+At any other temperature a die's parameters are the nominal readout's there, moved by the die's deviation from the nominal readout, which is interpolated between the temperatures of its block runs (a straight line through two, a parabola through three). The deviation is a ratio for transconductance, capacitance, leak rate and noise, and a difference for the rest. The deviation is interpolated rather than the die's own values, because the nominal readout holds most of the curvature in temperature. On two tt samples of the model bench (mismatch samples 1 and 2, the core with the booster switches between the stages), the deviation carried from -40 and 125 °C predicted the lag at 27 °C within 0.0003° and 0.0023° and the leak in operation within 8% and 2%, where a straight line through the die's own values missed by 0.0043° and 0.0024° and by 19% and 7%. Mismatch runs skip the noise analysis and the resolution, which only the nominal runs of the resolution row read, and the resolution takes the die's own parameters at 125 °C.
 
 In conv the model runs on the transistor run's own noise sequence, integrated tick by tick from the same PWL samples, and each half starts where the run's INTRST fell. Mismatch samples of conv print only the transistors' counts, because the block deck draws mismatch in its own device order and so describes another die (note on mismatch draw order).
 
