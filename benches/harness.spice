@@ -42,7 +42,16 @@ actrl [tick3 tick2 tick1 tick0 rst_n en test code6 code5 code4 code3 code2 code1
 + [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done] controller
 
 aoutputs [pd heat chp ch2p intrst cmpclk tsel tsq d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done]
-+ [pd_b heat_b chp_b ch2p_b intrst_b cmpclk_b tsel_b tsq_b d15_b d14_b d13_b d12_b d11_b d10_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b done_b] toanalog
++ [pd_c heat_b chp_b ch2p_b intrst_c cmpclk_b tsel_b tsq_b d15_b d14_b d13_b d12_b d11_b d10_b d9_b d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b done_b] toanalog
+
+* While RST_N is low the controller holds PD and INTRST high, but the cosimulation's outputs read
+* low at the operating point, before its first evaluation. That left the readout enabled with its
+* integrator open there, whose differential voltage only the output resistance of the regulated
+* cascodes sets: at ss_cold no method found the point, and the fallback transient ran past an hour.
+* The hold gives the operating point the reset state and yields to the controller at RST_N's release.
+vresethold resethold 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0)
+bpdhold pd_b 0 v = max(v(pd_c), v(resethold))
+bintrsthold intrst_b 0 v = max(v(intrst_c), v(resethold))
 
 * controller outputs leave through the routed controller's port cells (controller_ports.spice)
 vdigital dvdd 0 {vddd}

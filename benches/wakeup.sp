@@ -6,8 +6,10 @@ rotep wake-up from enable, whole readout
 xetf heat_a etfp etfn rotep_etf vheat={vddd}
 .param en_at=200u
 
-* reference readout, enabled throughout on the same supply and controller phases
-xref vdda vssa etfpref etfnref 0 chp_a ch2p_a intrst_a cmpclk_a tsel_a tsq_a cmpref rotep_analog
+* reference readout on the same supply and controller phases, enabled from RST_N's release at
+* 0.2 us: its operating point is the harness's reset state, because the enabled readout's took the
+* fallback transient at ss_cold and ran for minutes
+xref vdda vssa etfpref etfnref resethold chp_a ch2p_a intrst_a cmpclk_a tsel_a tsq_a cmpref rotep_analog
 rrefetf etfpref etfnref 15k
 crefcmp cmpref 0 5f
 

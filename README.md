@@ -2,7 +2,7 @@
 
 ROTEP is the readout IP for an on-die electrothermal-filter (ETF) temperature sensor in a low-power SKY130 radio. It converts the phase of the ETF's thermopile signal into a count with a first-order phase-domain sigma-delta modulator, from -40 to 125 °C on one 1.62 to 1.98 V supply. The radio wakes it, reads a temperature and powers it down.
 
-A folded gm stage turns the thermopile voltage into current. The chopper CH1, placed at the cascode sources of the NMOS folding branch, multiplies that current by a square-wave reference delayed by 45° or 135° behind the heater drive, and a 40 pF MIM integrator sums the product. A StrongARM comparator decides the sign of the integrator once per 85 kHz drive period, its decision picks the next period's reference, and the controller decimates the bitstream with a sinc1 filter. CH2 chops the PMOS current sources, and four two-stage regulated-cascode boosters hold their own nodes, sensed ahead of the choppers, at references that track the corner. The NMOS cascodes carry 30 uA a side, the difference between 68 uA sinks and the pair's 38 uA halves, and every current that sets it is ratioed from a 16 uA replica and the constant-gm reference, so the folding nodes stay stiff at 85 kHz and the lag beyond the input pole stays near 0.03°. Every conversion runs in two halves of opposite polarity, the second with the heater drive and the decision inverted, so unchopped DC current cancels in the total count. A conversion (LEN = 0) decimates 2 × 64 windows, each half after its own integrator reset, and DONE rises 133 drive periods (1.565 ms) after EN. The technique follows van Vroonhoven and Makinwa, "An SOI thermal-diffusivity-based temperature sensor with ±0.6 °C (3σ) untrimmed inaccuracy from -70 °C to 225 °C", Sensors and Actuators A (2012), section 3.
+A folded gm stage turns the thermopile voltage into current. The chopper CH1, placed at the cascode sources of the NMOS folding branch, multiplies that current by a square-wave reference delayed by 45° or 135° behind the heater drive, and a 40 pF MIM integrator sums the product. A StrongARM comparator decides the sign of the integrator once per 85 kHz drive period, its decision picks the next period's reference, and the controller decimates the bitstream with a sinc1 filter. CH2 chops the PMOS current sources, and four two-stage regulated-cascode boosters hold their own nodes, sensed ahead of the choppers, at references that track the corner. Each booster's first stage stays with its node and reaches the second stage of the cascode that the node feeds through switches driven with that chopper, so no Miller cap swings between the cascode gates at a chopper edge and the integrator keeps its charge while the choppers run. The NMOS cascodes carry 30 uA a side, the difference between 68 uA sinks and the pair's 38 uA halves, and every current that sets it is ratioed from a 16 uA replica and the constant-gm reference, so the folding nodes stay stiff at 85 kHz and the lag beyond the input pole stays near 0.03°. Every conversion runs in two halves of opposite polarity, the second with the heater drive and the decision inverted, so unchopped DC current cancels in the total count. A conversion (LEN = 0) decimates 2 × 64 windows, each half after its own integrator reset, and DONE rises 133 drive periods (1.565 ms) after EN. The technique follows van Vroonhoven and Makinwa, "An SOI thermal-diffusivity-based temperature sensor with ±0.6 °C (3σ) untrimmed inaccuracy from -70 °C to 225 °C", Sensors and Actuators A (2012), section 3.
 
 ```
             +--------------------- rotep_analog (VDDA) ----------------------+

@@ -2,7 +2,7 @@
 
 ROTEP is the readout IP of an on-die electrothermal filter (ETF) temperature sensor in SKY130. It returns the phase of the ETF's thermopile signal as a 16-bit count, from which the die temperature is read through the master curve. The readout is a first-order phase-domain sigma-delta modulator on one 1.62 to 1.98 V supply, and it is meant to be woken for one reading and then powered down.
 
-A folded gm stage with a PMOS input pair of at least 500 uS turns the thermopile voltage into current. The chopper CH1, placed at the NMOS cascode sources, multiplies that current by a square-wave reference delayed by 45° or 135° behind the heater drive, and a 40 pF MIM integrator sums the product. A StrongARM comparator decides the sign of the integrator once per drive period, and its decision selects the reference of the next period. The controller counts the periods that used the 45° reference, which is a sinc1 decimation of the bitstream. CH2 chops the PMOS current sources, and four regulated-cascode boosters hold their own nodes, sensed ahead of the choppers, at references that track the corner.
+A folded gm stage with a PMOS input pair of at least 500 uS turns the thermopile voltage into current. The chopper CH1, placed at the NMOS cascode sources, multiplies that current by a square-wave reference delayed by 45° or 135° behind the heater drive, and a 40 pF MIM integrator sums the product. A StrongARM comparator decides the sign of the integrator once per drive period, and its decision selects the reference of the next period. The controller counts the periods that used the 45° reference, which is a sinc1 decimation of the bitstream. CH2 chops the PMOS current sources, and four regulated-cascode boosters hold their own nodes, sensed ahead of the choppers, at references that track the corner. Each booster's first stage stays with its node and reaches the second stage of the cascode that the node feeds through switches driven with that chopper, so no Miller cap swings between the cascode gates at a chopper edge.
 
 Every conversion runs in two halves of opposite polarity. The second half inverts the heater drive and the meaning of the decision together, so a DC current that reaches the integrator without being chopped cancels in the total count.
 
@@ -17,11 +17,11 @@ Every conversion runs in two halves of opposite polarity. The second half invert
 | rotep_drivers | buffers from the controller to the switches and the comparator clock |
 | rotep_ctrl | controller (SystemVerilog): timing, decimation, chop inversion, wake-up and test mode |
 
-The analog top rotep_analog instantiates the first seven blocks and nothing else. The core is drawn, and its layout measures 142 × 412 um. The other analog blocks are schematics, and the controller is synthesised to sky130hd standard cells.
+The analog top rotep_analog instantiates the first seven blocks and nothing else. The core is drawn, and its layout measures 165 × 481 um. The other analog blocks are schematics, and the controller is synthesised to sky130hd standard cells.
 
 ![Layout of rotep_core](rotep_core_layout.png)
 
-The core layout above is drawn by layout/rotep_core.py (`make layout`). The input pair is two rows of eight fingers, AABBBBAA over BBAAAABB, with tied dummies at the ends. The folding sinks and their resistors are interdigitated ABBA with dummies, and each chopper and each set of booster gate switches is one diffusion of four fingers in a ring, so that every switch sees the same neighbours.
+The core layout above is drawn by layout/rotep_core.py (`make layout`). The input pair is two rows of eight fingers, AABBBBAA over BBAAAABB, with tied dummies at the ends. The folding sinks and their resistors are interdigitated ABBA with dummies, and each chopper and each set of booster switches is one diffusion of four fingers in a ring, so that every switch sees the same neighbours.
 
 ## Pins
 
