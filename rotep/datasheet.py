@@ -15,6 +15,8 @@ from . import etf, master, model
 
 TEMPERATURES = np.arange(-40.0, 126.0, 5.0)
 CONVERSION_TEMPS = (-40.0, 27.0, 125.0)
+# the temperature of the tt corner, at which the phase_error row's run is the conversion
+TT_TEMP = 27.0
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 READOUT_LIMIT = 0.2
 CM_WINDOW = 0.01
@@ -95,8 +97,10 @@ def find(values, row, corner, **settings):
 
 
 def conversion_errors(values):
-    """The whole readout's phase error at tt for each conversion temperature."""
-    return {temp: find(values, "conversion_typ", "tt", temp=temp) for temp in CONVERSION_TEMPS}
+    """The whole readout's phase error at tt for each conversion temperature. The conversion_typ
+    row runs at the ends of the range, and at tt's own temperature the phase_error row holds it."""
+    return {temp: find(values, "phase_error", "tt") if temp == TT_TEMP else find(values, "conversion_typ", "tt", temp=temp)
+            for temp in CONVERSION_TEMPS}
 
 
 @dataclass(frozen=True)

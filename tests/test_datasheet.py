@@ -9,9 +9,9 @@ from rotep import datasheet, etf, master
 VALUES = """row,where,value,unit,netlist
 readout_error,"tt, 3sigma of 10 samples",-0.5,degC,schematic
 readout_error,"tt, 3sigma of 10 samples",0.7,degC,schematic
-phase_error,tt temp=27.0,-0.0659,deg,schematic
+phase_error,tt,-0.0659,deg,schematic
+phase_error,ss_hot,-0.9677,deg,schematic
 conversion_typ,tt temp=-40,0.8600,deg,schematic
-conversion_typ,tt temp=27.0,-0.0659,deg,schematic
 conversion_typ,tt temp=125,-0.1100,deg,schematic
 wakeup_time,tt,5.82656,us,schematic
 """
@@ -66,6 +66,10 @@ def test_values_without_a_needed_row_fail(tmp_path):
         datasheet.conversion_errors(values)
     with pytest.raises(datasheet.DatasheetError, match="no wakeup_time"):
         datasheet.find(values, "wakeup_time", "ff_hot")
+    # the conversion at 27 degC is the phase_error row's at tt, and another corner's does not stand in
+    (tmp_path / "values.csv").write_text(VALUES.replace("phase_error,tt,", "phase_error,ff_hot,"))
+    with pytest.raises(datasheet.DatasheetError, match="no phase_error row at tt"):
+        datasheet.conversion_errors(datasheet.read_values(tmp_path / "values.csv"))
 
 
 def test_a_row_given_twice_with_other_values_fails(tmp_path):
