@@ -21,41 +21,42 @@ A folded gm stage turns the thermopile voltage into current. The chopper CH1, pl
 
 ## Results
 
-The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 808de57 with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise. The port cells, the new drivers and the counted controller clock came after that run: the chopper-drive row, the conversions and test-mode runs, the model's agreement, wake-up, the lowest input, supply and power-down current are from the `.ci/run` of commit 8648113 on a clean clone with an empty HOME, and the other rows are the 808de57 run's.
+The core (rotep_core: input pair, folding sinks, CH1, CH2, cascodes and the four boosters) is drawn by layout/rotep_core.py and signed off on its own in signoff/rotep_core.toml: Magic DRC and the kit's KLayout deck, netgen LVS, C extraction and the core noise row at every corner give SIGNOFF PASS there, and the planted layout fault is caught by LVS. Every transistor-level figure below simulates the core from its extraction, in the reduced form that layout/reduce.py makes of Magic's netlist, with the other blocks as schematics. Model figures come from the model bench (rotep/model.py with parameters from block runs of each die at -40 and 125 °C, and at 27 °C at tt, interpolated between them). The table was made by the `signoff run` of `make test` in a `.ci/run` on a clean clone of commit 16fab7a with an empty HOME, which ended in SIGNOFF PASS for both configurations. Noise figures are .noise estimates, because ngspice devices are silent in transient. A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 drive periods, with the bench ETF, its Johnson noise and the readout's estimated input noise as seeded sources, at the harness's tolerances below. Every controller output reaches the analog top, and HEAT the bench ETF, through the port buffer that the stock flow puts on it in the routed netlist (sky130_fd_sc_hd__clkdlybuf4s15_1, read into benches/controller_ports.spice). Every run checks that DONE rises within half a tick of its nominal time. Test mode runs without input noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.97 | -0.11 | extracted core |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.14 / -0.07 / -0.11 |  |  |  | extracted core |
 | decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
 | C1, C1B, C2 and C2B through the routed controller's port cells, worst share of VDDA | ≥ 0.9 | 1.00 | 1.00 | 1.00 | 1.00 | schematic drivers |
-| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
+| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.72 | 0.00 | 0.00 | model and extracted core |
 | test-mode phase error, CODE 12 / 18 / 24, no readout noise (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | extracted core |
-| readout error, mean ± 3 sigma over the dies, model without the leak that CH2's switching adds (°C); fails at -40 °C on transistor-level charges, +0.21 at tt and +0.25 at ss | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
-| lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0276 / 0.0009 | 0.0265 / 0.0013 | 0.0462 / 0.0013 | 0.0327 / 0.0008 | model |
-| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
-| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core |
-| wake-up from EN (us) | ≤ 100 | 4.8 | 6.0 | 5.7 | 3.8 | extracted core |
+| readout error, mean ± 3 sigma over the dies, model with the leak in operation (°C) | ±0.2 | -0.13 to 0.18 (mean +0.022, sigma 0.051, 10 of 10 dies) | -0.12 to 0.06 (mean -0.027, sigma 0.031, 10 of 10 dies) | -0.12 to 0.06 (mean -0.027, sigma 0.031, 10 of 10 dies) | -0.00 to 0.07 (mean +0.037, sigma 0.012, 10 of 10 dies) | model |
+| lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0266 / 0.0006 | 0.0255 / 0.0009 | 0.0447 / 0.0010 | 0.0317 / 0.0006 | model |
+| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.049 | 0.051 | 0.051 | 0.047 | model |
+| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.272 | 0.272 | 0.287 | model |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.99 | 10.60 | 13.26 | 12.51 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 4.7 | 6.0 | 5.6 | 3.8 | extracted core |
 | lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
 | analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
 | power-down current (uA) | ≤ 1 |  |  |  | 0.107 | extracted core |
 | CMFB phase margin (deg) | ≥ 45 | 57.3 | 62.7 | 60.1 | 51.2 | extracted core |
-| worst booster phase margin (deg) | ≥ 45 | 57.1 | 62.0 | 64.5 | 52.4 | extracted core |
-| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.9 / 0 | 5.2 / 0 | 4.8 / 0 | 3.0 / 0 | extracted core |
-| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -1.67 to 2.24 | -1.82 to 2.17 | extracted core |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.189 | 0.178 | 0.206 | 0.217 | extracted core |
+| worst booster phase margin (deg) | ≥ 45 | 62.0 | 68.9 | 69.7 | 56.7 | extracted core |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 5.0 / 0 | 4.9 / 0 | 2.8 / 0 | extracted core |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -2.24 to 2.04 | -3.58 to 3.37 | extracted core |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.191 | 0.181 | 0.209 | 0.220 | extracted core |
 | smallest saturation margin, ±0.25 V a side, common mode at 0.47 VDDA ± 50 mV (mV) | ≥ 50 | 80.3 | 75.4 | 57.6 | 58.8 | extracted core |
-| integrator leak time constant, choppers and strobe still (ms) | ≥ 60 | 421 | 548 | 365 | 201 | extracted core |
+| integrator leak time constant, choppers and strobe still (ms) | ≥ 60 | 421 | 548 | 365 | 191 | extracted core |
+| integrator leak time constant, CH1, CH2 and the strobe running as in a conversion (ms) | ≥ 60 | 402 | 461 | 325 | 180 | model's block runs, extracted core |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 |  |  |  | logic |
 | controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 |  |  |  | logic |
 
 | figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core (Magic) |
-| core area, DRC and LVS | | 78583 um², Magic and KLayout clean, LVS match | | | | layout |
+| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 10.99 | 10.60 | 13.26 | 12.51 | extracted core (Magic) |
+| core area, DRC and LVS | | 79137 um², Magic and KLayout clean, LVS match | | | | layout |
 
-Every row of the specification holds at every corner except the stretch row for resolution, which the ETF's Johnson noise alone keeps at about 0.05 °C rms at 125 °C, the CPU time of the CI run, which stands open in signoff/pending, and the readout error at -40 °C, which fails on transistor-level charges. The model takes the integrator's leak from the held integrator with the choppers and the strobe still (421 ms at tt), but in a conversion CH2's switching drains the integrator in about 6 ms, and the per-window charges of the whole analog top on transistors, balanced as a LEN = 1 conversion outside the project's benches, read +0.21 °C at tt and +0.25 °C at ss at -40 °C (leak-while-switching in signoff/pending). The planted faults cmfb_compensation_slip, tsq_not_inverted, startup_device_missing and input_switch_oversized are caught in signoff/rotep.toml, and cascode_gate_swapped by LVS in signoff/rotep_core.toml. Test mode runs without the readout's noise, because with the ETF disconnected any source ahead of the pair would sit inside the IP.
+Every row of the specification holds at every corner except the stretch row for resolution, which the ETF's Johnson noise alone keeps at about 0.05 °C rms at 125 °C, and the CPU time of the CI run, which stands open in signoff/pending. The model takes the integrator's leak from block runs with CH1, CH2 and the strobe running as in a conversion: 402, 461, 325 and 180 ms on the nominal dies at the corners' temperatures, and 127 ms on the weakest of the readout-error row's dies (ff_hot, 125 °C), against 60 ms that the leak's share of the error budget allows. The nominal ss die reads -0.008 °C at -40 °C, where μ is furthest from 0.5 and the leak adds most. The planted faults cmfb_compensation_slip, tsq_not_inverted, startup_device_missing and input_switch_oversized are caught in signoff/rotep.toml, and cascode_gate_swapped by LVS in signoff/rotep_core.toml. Test mode runs without the readout's noise, because with the ETF disconnected any source ahead of the pair would sit inside the IP.
 
 ### Output branch and front-end lag
 
@@ -63,11 +64,11 @@ The NMOS cascodes of the first drawn core carried only 7 uA a side, the differen
 
 | lag beyond the input pole at 85 kHz (deg) | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| tt | 0.0217 | 0.0274 | 0.0381 |
-| ss_cold / ss_hot | 0.0261 | | 0.0458 |
-| ff_hot | 0.0180 | | 0.0325 |
+| tt | 0.0210 | 0.0266 | 0.0371 |
+| ss_cold / ss_hot | 0.0254 | | 0.0447 |
+| ff_hot | 0.0175 | | 0.0316 |
 
-The shift against tt at the same temperature stays within -0.0056 to +0.0077°, and the table of results gives its mean and sigma over the model bench's dies.
+The shift against tt at the same temperature stays within -0.0055 to +0.0076°, and the table of results gives its mean and sigma over the model bench's dies (both from the `.ci/run` of commit 16fab7a).
 
 `make cmrange` wakes the readout from power-down over 30 fixed-seed mismatch dies at tt and 30 at ss_cold, frees the integrator, and reads each die's common mode, the current that its PMOS sources need and the span that its CMFB can set (commit 42c9909):
 
@@ -97,7 +98,7 @@ The whole-readout runs use reltol 1e-4 and chgtol 1e-13, with solver time points
 
 The reference conversion at ff_hot was stopped at its 120-minute limit, under load, and its rerun ended with the session, unfinished. The reference conversion at ss_cold raised DONE one tick early (1565.44 us against 1565.61) and still counted as the harness did: a replayed clock tick, which the counted clock now rules out.
 
-The counted clock, the strobe points' start 1.3 ns after the tick and the bench ETF's lines without breakpoints came after that table, so the comparison has not been made on the present harness. Its reference runs of test mode at CODE 12 were started beside the `.ci/run` of commit 8648113 at low priority and had not finished when the session ended, and the conversions' reference runs were stopped when the bench ETF changed. It stays in signoff/pending as harness-tolerance.
+The counted clock, the strobe points' start 1.3 ns after the tick, the bench ETF's lines without breakpoints, the reset state at the operating point and the boosters' switches between their stages came after that table, so the comparison has not been made on the present harness and core. Its reference runs of test mode at CODE 12 were started beside the `.ci/run` of commit 8648113 at low priority and had not finished when the session ended, and the conversions' reference runs were stopped when the bench ETF changed. It stays in signoff/pending as harness-tolerance.
 
 ### Reduced extraction
 
@@ -105,7 +106,7 @@ The readout simulates layout/reduce.py's form of Magic's netlist: parallel finge
 
 ![Layout of rotep_core](doc/rotep_core_layout.png)
 
-The picture is drawn by `make layout` (layout/rotep_core.py) from the same shapes as the GDS, which is not committed. The input pair is two rows of eight 60 um fingers, AABBBBAA over BBAAAABB, with tied dummies at the ends in n-wells on the common source. The folding sinks and their resistors are interdigitated ABBA with dummies, each chopper and each set of booster gate switches is one diffusion of four fingers in a ring, and the PMOS cascodes keep their own wells. Every net rises into the channel above its row on metal 2 and runs on its own metal-3 track, with side a and side b mirrored about two ground shields, and nets that leave their row run on metal-4 spines on the right. The datasheet (doc/datasheet.md) holds the same figures with their plots, the pins and the timing.
+The picture is drawn by `make layout` (layout/rotep_core.py) from the same shapes as the GDS, which is not committed. The input pair is two rows of eight 60 um fingers, AABBBBAA over BBAAAABB, with tied dummies at the ends in n-wells on the common source. The folding sinks and their resistors are interdigitated ABBA with dummies, each chopper and each set of booster switches is one diffusion of four fingers in a ring, and the PMOS cascodes keep their own wells. Every net rises into the channel above its row on metal 2 and runs on its own metal-3 track, with side a and side b mirrored about two ground shields, and nets that leave their row run on metal-4 spines on the right. The datasheet (doc/datasheet.md) holds the same figures with their plots, the pins and the timing.
 
 Sweeps outside CI, each printed by its make target:
 
@@ -121,13 +122,13 @@ Sweeps outside CI, each printed by its make target:
 | `make dr7`, the model in test mode at CODE 18 over 2 × 16384 windows | 3a20816 | 90.00000° |
 | `make dr10`, 50 seeds with the readout's noise at zero | 3a20816 | 0.0507 °C rms, 1% under the 0.0512 °C of analysis |
 
-The mismatch, DR9 and DR4 runs were made on the schematic before the core was drawn, and the DR3, DR7 and DR10 runs on the first drawn core with the model that characterises every die at both ends of the range. They have not been run again on the present core. The cmrange, reduction and tolerance runs are on the present core.
+The mismatch, DR9 and DR4 runs were made on the schematic before the core was drawn, and the DR3, DR7 and DR10 runs on the first drawn core with the model that characterises every die at both ends of the range. They have not been run again on the present core. The cmrange, reduction and tolerance runs are on the core before its boosters' switches moved between their stages, and have not been run on the present core either.
 
 Crossed corners (benches/sweeps/crossed.toml: ss at 1.98 V and -40 °C, ff at 1.62 V and 125 °C, ss with fast passives, ff with slow passives, sf at -40 °C and fs at 125 °C) ran every short bench once on the schematic at commit 8a2a727. Every row held there except the saturation margin at four crossings and the input noise at fs, 1.62 V and 125 °C (18.4 nV/rtHz). After the resizing that followed, only the saturation margin at fs, 1.62 V and 125 °C (-82 mV) and at ff, 1.62 V and 125 °C (11 mV) stays open. They have not been run again on the drawn core. None of the crossed corners has been run on the present core, whose output branch carries 30 uA a side.
 
 That `.ci/run` took 41.9 minutes and 198.5 CPU-minutes on 8 cores while it shared the machine with the tolerance comparison for its first half hour. A second `.ci/run` on a clean clone of commit bdfccda (documents changed only), alone on the machine, also ended in SIGNOFF PASS for both configurations and took 30.9 minutes and 186.0 CPU-minutes (user and system time of the whole run, measured with GNU time) on 8 cores, over the 180 CPU-minutes that a 2-core machine can finish in 120 minutes, so the item stays open in signoff/pending. A conversion takes about 7 and a test-mode run about 8 CPU-minutes at the tolerances that count as reltol 1e-5 does, against 5 to 6 at the charge tolerance that let the comparator's decisions go wrong, and the model bench, which now characterises every die at two or three temperatures and reruns for its planted fault, takes about 30 (note on CPU time).
 
-The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The counted clock then took the toggle bridge's breakpoints away, and the bench ETF's lines no longer set breakpoints: in the `.ci/run` of commit 8648113 on the same machine, with eight runs in parallel on 8 cores, the conversions at the four corners took 785 to 874 CPU-seconds and the test-mode runs 776 to 938, against 1354 to 1394 and 1119 to 1504 in the `.ci/run` of commit 62b6df2 under the same load, and 467 to 494 for b788bc7's conversions in its own. Before that, the second mismatch conversion at ff_hot ran past its 60 minutes on femtosecond-apart breakpoints, first of the strobe points and the clock, then of the bench ETF's lines and the noise sources (note on controller clock edges). That run ended in SIGNOFF PASS for both configurations (the spec check of signoff/rotep.toml passed its 24 items in 3156 s) and took 62.0 wall minutes and 365.1 CPU-minutes on 8 cores, with four niced reference runs beside it, against 186.0 CPU-minutes for b788bc7's. conv-cpu stays in signoff/pending.
+The routed controller's port cells, 64 more MOSFETs in every whole-readout run, raised the cost of a run by about half: in one batch on a 2.0 GHz Xeon, a conversion at tt took 942 CPU-seconds on commit dc1d900 against 603 on b788bc7, started together (note on CPU time). The counted clock then took the toggle bridge's breakpoints away, and the bench ETF's lines no longer set breakpoints: in the `.ci/run` of commit 8648113 on the same machine, with eight runs in parallel on 8 cores, the conversions at the four corners took 785 to 874 CPU-seconds and the test-mode runs 776 to 938, against 1354 to 1394 and 1119 to 1504 in the `.ci/run` of commit 62b6df2 under the same load, and 467 to 494 for b788bc7's conversions in its own. Before that, the second mismatch conversion at ff_hot ran past its 60 minutes on femtosecond-apart breakpoints, first of the strobe points and the clock, then of the bench ETF's lines and the noise sources (note on controller clock edges). That run ended in SIGNOFF PASS for both configurations (the spec check of signoff/rotep.toml passed its 24 items in 3156 s) and took 62.0 wall minutes and 365.1 CPU-minutes on 8 cores, with four niced reference runs beside it, against 186.0 CPU-minutes for b788bc7's. The `.ci/run` of commit 16fab7a, with the boosters' switches between their stages and the model's leak runs (two transients at reltol 1e-5 at each characterised temperature of every die, which raise a model run from about 25 to between 120 and 220 CPU-seconds under eight parallel runs), ended in SIGNOFF PASS for both configurations (spec 25 of 25 items in 3357 s, faults 4 of 4 in 1888 s, where the planted input-switch fault reruns the readout-error row's 30 dies) and took 88.7 wall minutes and 472.4 CPU-minutes on 8 cores, one `make typ` conversion running beside it for its last quarter hour. Its conversions took 696 to 799 CPU-seconds. conv-cpu stays in signoff/pending.
 
 ## Use
 

@@ -167,40 +167,41 @@ A conversion runs the whole readout with the controller for 3 + 64 + 2 + 64 driv
 
 <!-- results tables begin -->
 
-The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit 808de57 on a clean clone, which ended in SIGNOFF PASS for both, except the conversions, test-mode runs, wake-up and the lowest input, which are from the `.ci/run` of commit 8648113 with the routed controller's port cells and the counted controller clock. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow. Test-mode figures carry no readout noise.
+The figures below come from the `signoff run signoff/rotep.toml` and `signoff run signoff/rotep_core.toml` of `make test` in the `.ci/run` of commit 16fab7a on a clean clone with an empty HOME, which ended in SIGNOFF PASS for both. "extracted core" means the whole readout with rotep_core simulated from its reduced extraction and the other blocks from their schematics, "model" the model bench, and "logic" the controller's bench and flow. Test-mode figures carry no readout noise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.97 | -0.11 | extracted core |
-| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.86 / -0.07 / -0.11 |  |  |  | extracted core |
+| decimated phase error, 128 samples (deg) | ±2 | -0.07 | 0.86 | -0.11 | -0.11 | extracted core |
+| decimated phase error at tt, -40 / 27 / 125 °C (deg) | ±2 | 0.14 / -0.07 / -0.11 |  |  |  | extracted core |
 | decimated phase error, 2 mismatch samples (deg) | ±2 |  |  |  | -0.11 / -0.11 | extracted core |
-| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.00 | 0.86 | 0.00 | model and extracted core |
+| model against transistors, decoded phase (deg) | ≤ 1 | 0.00 | 0.72 | 0.00 | 0.00 | model and extracted core |
 | test-mode phase error, CODE 12 / 18 / 24, no readout noise (deg) | ±2 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | 0.47 / 0.00 / -0.47 | extracted core |
-| readout error, mean ± 3 sigma over the dies, model without the leak that CH2's switching adds (°C); fails at -40 °C on transistor-level charges, +0.21 at tt and +0.25 at ss | ±0.2 | -0.11 to 0.08 (mean -0.014, sigma 0.032, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.12 to 0.06 (mean -0.026, sigma 0.030, 10 of 10 dies) | -0.00 to 0.06 (mean +0.027, sigma 0.010, 10 of 10 dies) | model |
-| lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0276 / 0.0009 | 0.0265 / 0.0013 | 0.0462 / 0.0013 | 0.0327 / 0.0008 | model |
-| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.051 | 0.055 | 0.055 | 0.062 | model |
-| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.286 | 0.286 | 0.286 | model |
-| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core |
-| wake-up from EN (us) | ≤ 100 | 4.8 | 6.0 | 5.7 | 3.8 | extracted core |
+| readout error, mean ± 3 sigma over the dies, model with the leak in operation (°C) | ±0.2 | -0.13 to 0.18 (mean +0.022, sigma 0.051, 10 of 10 dies) | -0.12 to 0.06 (mean -0.027, sigma 0.031, 10 of 10 dies) | -0.12 to 0.06 (mean -0.027, sigma 0.031, 10 of 10 dies) | -0.00 to 0.07 (mean +0.037, sigma 0.012, 10 of 10 dies) | model |
+| lag beyond the input pole at the corner's temperature, mean / sigma over the dies (deg) | ≤ 0.06 / ≤ 0.0045 | 0.0266 / 0.0006 | 0.0255 / 0.0009 | 0.0447 / 0.0010 | 0.0317 / 0.0006 | model |
+| resolution at 125 °C, 1 mW and 1 S/s (°C rms, stretch) | ≤ 0.05 | 0.049 | 0.051 | 0.051 | 0.047 | model |
+| ETF spread, r one sigma (15 nm), at 125 °C (°C, printed apart) |  | 0.272 | 0.272 | 0.272 | 0.287 | model |
+| input noise at f_drive (nV/rtHz, estimate) | ≤ 15 | 10.99 | 10.60 | 13.26 | 12.51 | extracted core |
+| wake-up from EN (us) | ≤ 100 | 4.7 | 6.0 | 5.6 | 3.8 | extracted core |
 | lowest INP or VCMI after EN (V) | ≥ -0.1 | -0.004 | -0.005 | -0.004 | -0.007 | extracted core |
 | analog supply current while converting (uA) | ≤ 400 | 239 |  |  |  | extracted core |
-| power-down current (uA) | ≤ 1 |  |  |  | 0.105 | extracted core |
+| power-down current (uA) | ≤ 1 |  |  |  | 0.107 | extracted core |
 | CMFB phase margin (deg) | ≥ 45 | 57.3 | 62.7 | 60.1 | 51.2 | extracted core |
-| worst booster phase margin (deg) | ≥ 45 | 57.1 | 62.0 | 64.5 | 52.4 | extracted core |
-| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.9 / 0 | 5.2 / 0 | 4.8 / 0 | 3.0 / 0 | extracted core |
-| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -1.67 to 2.24 | -1.82 to 2.17 | extracted core |
-| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.189 | 0.178 | 0.206 | 0.217 | extracted core |
+| worst booster phase margin (deg) | ≥ 45 | 62.0 | 68.9 | 69.7 | 56.7 | extracted core |
+| bias start-up after a 1 us / 1 ms ramp (us) | ≤ 100 | 3.7 / 0 | 5.0 / 0 | 4.9 / 0 | 2.8 / 0 | extracted core |
+| offset current, input shorted, 3 sigma of 10 samples (nA) | ±5 |  |  | -2.24 to 2.04 | -3.58 to 3.37 | extracted core |
+| input-pole lag at 85 kHz (deg) | ≤ 0.25 | 0.191 | 0.181 | 0.209 | 0.220 | extracted core |
 | smallest saturation margin, ±0.25 V a side, common mode at 0.47 VDDA ± 50 mV (mV) | ≥ 50 | 80.3 | 75.4 | 57.6 | 58.8 | extracted core |
-| integrator leak time constant, choppers and strobe still (ms) | ≥ 60 | 421 | 548 | 365 | 201 | extracted core |
+| integrator leak time constant, choppers and strobe still (ms) | ≥ 60 | 421 | 548 | 365 | 191 | extracted core |
+| integrator leak time constant, CH1, CH2 and the strobe running as in a conversion (ms) | ≥ 60 | 402 | 461 | 325 | 180 | model's block runs, extracted core |
 | controller bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 |  |  |  | logic |
 | controller slack slow / fast (ns), violations | ≥ 0, 0 | 0.253 / 0.117, 0 |  |  |  | logic |
 
 | figure from the drawn core alone (signoff/rotep_core.toml, Magic's full netlist) | limit | tt | ss_cold | ss_hot | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 10.73 | 10.44 | 12.84 | 11.62 | extracted core (Magic) |
-| core area, DRC and LVS | | 78583 um², Magic and KLayout clean, LVS match | | | | layout |
+| input noise at f_drive of the extracted core (nV/rtHz, estimate) | ≤ 15 | 10.99 | 10.60 | 13.26 | 12.51 | extracted core (Magic) |
+| core area, DRC and LVS | | 79137 um², Magic and KLayout clean, LVS match | | | | layout |
 
-The lag beyond the input pole of the nominal die reads 0.0217, 0.0274 and 0.0381° at tt and -40, 27 and 125 °C, 0.0261 and 0.0458° at ss (-40 and 125 °C) and 0.0180 and 0.0325° at ff, so it moves by -0.0056 to +0.0077° against tt at the same temperature. ss_cold and ss_hot characterise the same dice, because both run the ss process at 1.62 V.
+The lag beyond the input pole of the nominal die reads 0.0210, 0.0266 and 0.0371° at tt and -40, 27 and 125 °C, 0.0254 and 0.0447° at ss (-40 and 125 °C) and 0.0175 and 0.0316° at ff, so it moves by -0.0055 to +0.0076° against tt at the same temperature. The integrator's leak in operation reads 127 ms on the weakest die of the readout-error row (ff_hot, 125 °C), and the nominal ss die's readout error at -40 °C -0.008 °C. ss_cold and ss_hot characterise the same dice, because both run the ss process at 1.62 V.
 
 <!-- results tables end -->
 

@@ -8,3 +8,5 @@ Each booster's input stays with the node it regulates (fold node or PMOS source 
 
 ## Fix
 The choppers' booster switches now sit between each booster's first stage and the second stages. The first stage stays with its regulated node, so its noise is still chopped; each second stage and its Miller cap stay with their cascode, so no cap swings at an edge, and only the first stage's small output node moves, by the second stage's share of the difference. The PMOS boosters' switches are single pfets and the NMOS ones single nfets, 8 devices in place of 12, and the two clamps of the old output nodes are gone. On the schematic at tt and 27 °C the leak reads 746 ms, and the noise bench 13.23 nV/rtHz at ss_hot and 12.51 at ff_hot, where the second stages now count unchopped at the low frequency. The model bench's block runs now measure the leak with both choppers and the strobe running (two runs with unequal charges on the integrator, read two periods apart), the model takes its leak from them, and the integrator_leak_operating row holds it to 60 ms at every corner.
+
+In the `.ci/run` of commit 16fab7a on the extracted core, the leak in operation reads 402, 461, 325 and 180 ms on the nominal dies at tt, ss_cold, ss_hot and ff_hot (127 ms on the weakest of the thirty mismatch dice, ff_hot at 125 °C), the readout_error row -0.13 to 0.18 °C at tt, -0.12 to 0.06 at ss_hot and -0.00 to 0.07 at ff_hot (mean ± 3 sigma of ten dice each), and the nominal ss die -0.008 °C at -40 °C.
